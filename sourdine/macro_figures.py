@@ -1,0 +1,175 @@
+"""Figures of the macro, power and reset benches from the waveforms that their decks write."""
+
+import argparse
+import csv
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from sourdine.waveform import WaveformError, crossings, read_raw, read_table, value_at
+
+BITS = 16
+WORDS = 16
+SAMPLE_BEFORE_EDGE = 0.1e-9
+STORAGE_NODE = re.compile(r"xarray\.xr\d+c\d+\.(q|qb)$")
+
+
+@dataclass
+class Pattern:
+    background: dict = field(default_factory=dict)
+    cycles: list = field(default_factory=list)
+    expects: list = field(default_factory=list)
+    end: float = 0.0
+
+
+def load_pattern(path):
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    pattern = Pattern()
+    with open(path, newline="") as handle:
+        for row in csv.reader(handle):
+            if not row or row[0].startswith("#") or row[0] == "kind":
+                continue
+            kind = row[0]
+            try:
+                if kind == "background":
+                    pattern.background[int(row[2])] = int(row[3], 16)
+                elif kind in ("read", "write", "idle"):
+                    pattern.cycles.append((kind, int(row[2])))
+                elif kind == "expect":
+                    pattern.expects.append((int(row[1]), int(row[2]), int(row[3], 16)))
+                elif kind == "end_ns":
+                    pattern.end = float(row[3]) * 1e-9
+                elif kind == "reset_ns":
+                    continue
+                else:
+                    raise WaveformError(f"{path}: unknown row {row}")
+            except (IndexError, ValueError) as error:
+                raise WaveformError(f"{path}: bad row {row}: {error}") from None
+    if not pattern.cycles or not pattern.end:
+        raise WaveformError(f"{path}: no cycles or no end time")
+    return pattern
+
+
+def vector(table, name):
+    if name not in table:
+        raise WaveformError(f"no vector {name} in the waveforms")
+    return table[name]
+
+
+def clock_edges(table, pattern, vdd):
+    edges = crossings(table["time"], vector(table, "clk"), vdd / 2, 1)
+    if len(edges) < len(pattern.cycles):
+        raise WaveformError(f"{len(edges)} clock edges for {len(pattern.cycles)} cycles")
+    return edges
+
+
+def read_figures(table, pattern, vdd, bits=BITS):
+    """Read errors, access time (s) and smallest bitline differential at sense enable (V)."""
+    time = table["time"]
+    edges = clock_edges(table, pattern, vdd)
+    errors = 0
+    access = []
+    differential = []
+    unsensed = 0
+    for cycle, _, value in pattern.expects:
+        start = edges[cycle]
+        end = edges[cycle + 1] if cycle + 1 < len(edges) else pattern.end
+        sample = end - SAMPLE_BEFORE_EDGE
+        for bit in range(bits):
+            dout = vector(table, f"dout{bit}")
+            expected = (value >> bit) & 1
+            level = value_at(time, dout, sample)
+            if not (level > 0.8 * vdd if expected else level < 0.2 * vdd):
+                errors += 1
+                continue
+            if (value_at(time, dout, start) > vdd / 2) != bool(expected):
+                times = crossings(time, dout, vdd / 2, 1 if expected else -1)
+                times = times[(times > start) & (times < end)]
+                if len(times):
+                    access.append(times[-1] - start)
+        sense = crossings(time, vector(table, "xram.sae"), vdd / 2, 1)
+        sense = sense[(sense > start) & (sense < end)]
+        if not len(sense):
+            unsensed += 1
+            continue
+        for bit in range(bits):
+            bl = value_at(time, vector(table, f"xram.bl{bit}"), sense[0])
+            blb = value_at(time, vector(table, f"xram.blb{bit}"), sense[0])
+            differential.append(abs(bl - blb))
+    return {
+        "read_errors": errors,
+        "access": max(access) if access else None,
+        "bl_diff": min(differential) if differential else None,
+        "unsensed_reads": unsensed,
+    }
+
+
+def unset_nodes(raw, vdd, expected_count=2 * WORDS * BITS):
+    """Storage nodes between 20% and 80% of vdd at the last point of the raw file."""
+    nodes = [name for name in raw if STORAGE_NODE.search(name)]
+    if len(nodes) != expected_count:
+        raise WaveformError(f"{len(nodes)} storage nodes in the raw file, expected {expected_count}")
+    return sum(1 for name in nodes if 0.2 * vdd < raw[name][-1] < 0.8 * vdd)
+
+
+def average_power(table, pattern, vdd, supply="i(vdd)"):
+    """Mean power (W) drawn from the macro supply from the first clock edge over the cycles."""
+    time = table["time"]
+    edges = clock_edges(table, pattern, vdd)
+    start = edges[0]
+    stop = edges[0] + len(pattern.cycles) * (edges[1] - edges[0])
+    if stop > time[-1]:
+        raise WaveformError("the waveforms end before the last cycle")
+    window = (time >= start) & (time <= stop)
+    current = -vector(table, supply)[window]
+    charge = np.trapezoid(current, time[window])
+    return vdd * charge / (time[window][-1] - time[window][0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--power", action="store_true")
+    mode.add_argument("--reset", action="store_true")
+    parser.add_argument("--directory", type=Path, default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--pattern", type=Path)
+    arguments = parser.parse_args(argv)
+    if arguments.directory is None or arguments.vdd is None:
+        parser.error("needs --directory and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
+    bench = "power" if arguments.power else "reset" if arguments.reset else "macro"
+    pattern = load_pattern(arguments.pattern or Path("benches") / f"{bench}_pattern.csv")
+    table = read_table(arguments.directory / "waves.txt")
+    vdd = arguments.vdd
+    figures = read_figures(table, pattern, vdd)
+    if bench == "reset":
+        print(f"corrupted_bits = {figures['read_errors']}")
+        return 0
+    print(f"unset_nodes = {unset_nodes(read_raw(arguments.directory / 'first_edge.raw'), vdd)}")
+    print(f"read_errors = {figures['read_errors']}")
+    if bench == "power":
+        print(f"avg_power_mw = {average_power(table, pattern, vdd) * 1e3:.5g}")
+        return 0
+    if figures["access"] is not None:
+        print(f"access_ns = {figures['access'] * 1e9:.4g}")
+    if figures["unsensed_reads"]:
+        # a read with no sense enable had no differential to sense
+        print(f"note: sense enable never rose in {figures['unsensed_reads']} reads")
+        print("bl_diff_mv = 0")
+    elif figures["bl_diff"] is not None:
+        print(f"bl_diff_mv = {figures['bl_diff'] * 1e3:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,148 @@
+import numpy as np
+import pytest
+
+from sourdine.macro_figures import Pattern, average_power, load_pattern, main, read_figures, unset_nodes
+from sourdine.waveform import WaveformError, crossings, read_raw, read_table
+
+VDD = 1.2
+STEP = 1e-12
+
+
+def ramp(time, start, level_from, level_to, width=50e-12):
+    share = np.clip((time - start) / width, 0, 1)
+    return level_from + (level_to - level_from) * share
+
+
+def synthetic(reads, bits=2, period=10e-9, access=2e-9, sense=1.5e-9, split=(0.15, 0.25)):
+    """Clock edges at 5 ns and every period; each read drives dout after access and
+    opens a bitline split on each column at sense (column 0 gets split[0])."""
+    cycles = len(reads)
+    time = np.arange(0, 5e-9 + cycles * period + 2 * STEP, STEP)
+    clock = np.zeros_like(time)
+    for cycle in range(cycles):
+        edge = 5e-9 + cycle * period
+        clock = np.maximum(clock, ramp(time, edge - 25e-12, 0, VDD) - ramp(time, edge + period / 2, 0, VDD))
+    table = {"time": time, "clk": clock, "xram.sae": np.zeros_like(time)}
+    previous = [0] * bits
+    for bit in range(bits):
+        table[f"dout{bit}"] = np.zeros_like(time)
+        table[f"xram.bl{bit}"] = np.full_like(time, VDD)
+        table[f"xram.blb{bit}"] = np.full_like(time, VDD)
+    for cycle, value in enumerate(reads):
+        edge = 5e-9 + cycle * period
+        table["xram.sae"] += ramp(time, edge + sense - 25e-12, 0, VDD) - ramp(time, edge + sense + 1e-9, 0, VDD)
+        for bit in range(bits):
+            level = (value >> bit) & 1
+            table[f"dout{bit}"] += ramp(time, edge + access - 25e-12, 0, (level - previous[bit]) * VDD)
+            previous[bit] = level
+            drop = split[bit % len(split)]
+            side = "xram.bl" if level == 0 else "xram.blb"
+            table[f"{side}{bit}"] -= ramp(time, edge + 1.0e-9, 0, drop, width=1e-9) - ramp(
+                time, edge + 3e-9, 0, drop, width=0.1e-9
+            )
+    pattern = Pattern(cycles=[("read", 0)] * cycles, expects=[(c, 0, v) for c, v in enumerate(reads)],
+                      end=time[-1])
+    return table, pattern
+
+
+def test_crossings_interpolate_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 1.0, 1.0, 0.0])
+    assert crossings(time, signal, 0.25, 1) == pytest.approx([0.25])
+    assert crossings(time, signal, 0.25, -1) == pytest.approx([2.75])
+
+
+def test_read_figures_known_access_and_differential():
+    table, pattern = synthetic([0b01, 0b10, 0b01])
+    figures = read_figures(table, pattern, VDD, bits=2)
+    assert figures["read_errors"] == 0
+    assert figures["access"] == pytest.approx(2e-9, abs=5e-12)
+    # the bitline has fallen 0.5 of its 1 ns ramp at sense, so the smaller split is 75 mV
+    assert figures["bl_diff"] == pytest.approx(0.075, abs=2e-3)
+
+
+def test_smaller_differential_found_in_either_column():
+    for split in ((0.15, 0.25), (0.25, 0.15)):
+        table, pattern = synthetic([0b01, 0b10], split=split)
+        assert read_figures(table, pattern, VDD, bits=2)["bl_diff"] == pytest.approx(0.075, abs=2e-3)
+
+
+def test_later_access_is_the_worst():
+    early, pattern = synthetic([0b01, 0b10], access=1.0e-9)
+    late, _ = synthetic([0b01, 0b10], access=3.0e-9)
+    for first, second in ((early, late), (late, early)):
+        table = dict(first)
+        table["dout0"] = second["dout0"]
+        assert read_figures(table, pattern, VDD, bits=2)["access"] == pytest.approx(3e-9, abs=5e-12)
+
+
+def test_wrong_and_unsettled_bits_are_errors():
+    table, pattern = synthetic([0b01, 0b10])
+    pattern.expects[1] = (1, 0, 0b11)
+    assert read_figures(table, pattern, VDD, bits=2)["read_errors"] == 1
+    table, pattern = synthetic([0b01, 0b10])
+    table["dout1"] = np.where(table["time"] > 16e-9, VDD / 2, table["dout1"])
+    assert read_figures(table, pattern, VDD, bits=2)["read_errors"] == 1
+
+
+def test_missing_sense_enable_is_reported():
+    table, pattern = synthetic([0b01, 0b10])
+    table["xram.sae"] = np.zeros_like(table["time"])
+    assert read_figures(table, pattern, VDD, bits=2)["unsensed_reads"] == 2
+
+
+def test_too_few_clock_edges_fail():
+    table, pattern = synthetic([0b01, 0b10])
+    pattern.cycles.append(("read", 0))
+    pattern.cycles.append(("read", 0))
+    with pytest.raises(WaveformError):
+        read_figures(table, pattern, VDD, bits=2)
+
+
+def test_unset_nodes_counts_only_midrail_storage_nodes():
+    raw = {f"xram.xarray.xr{r}c{c}.{side}": np.array([VDD / 2, VDD if side == "q" else 0.0])
+           for r in range(16) for c in range(16) for side in ("q", "qb")}
+    assert unset_nodes(raw, VDD) == 0
+    raw["xram.xarray.xr3c4.q"] = np.array([0.0, 0.5])
+    raw["xram.xarray.xr3c4.a"] = np.array([0.0, 0.5])
+    assert unset_nodes(raw, VDD) == 1
+    del raw["xram.xarray.xr0c0.qb"]
+    with pytest.raises(WaveformError):
+        unset_nodes(raw, VDD)
+
+
+def test_average_power_of_a_known_current():
+    table, pattern = synthetic([0, 0, 0])
+    table["i(vdd)"] = np.full_like(table["time"], -100e-6)
+    assert average_power(table, pattern, VDD) == pytest.approx(120e-6, rel=1e-3)
+
+
+def test_readers_reject_missing_and_garbled_files(tmp_path):
+    with pytest.raises(WaveformError):
+        read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time v(clk)\n 0 0\n 1e-9 nan?\n")
+    with pytest.raises(WaveformError):
+        read_table(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text(" time v(clk)\n 0 0 0\n")
+    with pytest.raises(WaveformError):
+        read_table(short)
+    raw = tmp_path / "cut.raw"
+    raw.write_text("No. Variables: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0\n\t1\n 1\t1e-9\n")
+    with pytest.raises(WaveformError):
+        read_raw(raw)
+    with pytest.raises(WaveformError):
+        load_pattern(tmp_path / "absent.csv")
+
+
+def test_raw_reader_reads_named_vectors(tmp_path):
+    raw = tmp_path / "ok.raw"
+    raw.write_text("No. Variables: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0\n\t1\n 1\t1e-9\n\t2\n")
+    data = read_raw(raw)
+    assert list(data["a"]) == [1.0, 2.0]
+
+
+def test_main_fails_without_waveforms(tmp_path, capsys):
+    with pytest.raises(WaveformError):
+        main(["--directory", str(tmp_path), "--vdd", "1.2", "--pattern", "benches/macro_pattern.csv"])
