@@ -1,0 +1,87 @@
+read static noise margin of one bit cell at the bootstrapped nwl level
+
+.param vnwl={-0.23*vdd}
+.csparam vdd_level={vdd}
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* one read access on a wordline driver with its row: sel at 1 ns, kick at 1.3 ns
+vsel sel_in 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)
+vboost boost_in 0 pwl(0 0 1.3n 0 1.35n {vdd} 4n {vdd} 4.05n 0)
+xbuf_sel sel sel_in vdd_bench 0 sg13g2_buf_2
+xbuf_boost boost boost_in vdd_bench 0 sg13g2_buf_2
+xdriver sel boost wl_row nwl_row vdd 0 wordline_driver
+vrow_bl row_bl 0 {vdd}
+vrow_blb row_blb 0 {vdd}
+xrow0 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow1 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow2 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow3 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow4 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow5 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow6 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow7 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow8 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow9 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow10 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow11 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow12 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow13 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow14 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+xrow15 row_bl row_blb wl_row nwl_row vdd 0 bitcell
+* row wire as in the array estimate, 16 segments of 0.8 fF (wl) and 0.72 fF (nwl)
+cwl_row wl_row 0 12.8f
+cnwl_row nwl_row 0 11.52f
+.ic v(xrow0.q)={vdd} v(xrow0.qb)=0 v(xrow1.q)=0 v(xrow1.qb)={vdd}
+.ic v(xrow2.q)={vdd} v(xrow2.qb)=0 v(xrow3.q)=0 v(xrow3.qb)={vdd}
+.ic v(xrow4.q)={vdd} v(xrow4.qb)=0 v(xrow5.q)=0 v(xrow5.qb)={vdd}
+.ic v(xrow6.q)={vdd} v(xrow6.qb)=0 v(xrow7.q)=0 v(xrow7.qb)={vdd}
+.ic v(xrow8.q)={vdd} v(xrow8.qb)=0 v(xrow9.q)=0 v(xrow9.qb)={vdd}
+.ic v(xrow10.q)={vdd} v(xrow10.qb)=0 v(xrow11.q)=0 v(xrow11.qb)={vdd}
+.ic v(xrow12.q)={vdd} v(xrow12.qb)=0 v(xrow13.q)=0 v(xrow13.qb)={vdd}
+.ic v(xrow14.q)={vdd} v(xrow14.qb)=0 v(xrow15.q)=0 v(xrow15.qb)={vdd}
+
+* cell under test, wl high and nwl at the level found below
+vbl bl 0 {vdd}
+vblb blb 0 {vdd}
+vwl wl 0 {vdd}
+vnwl nwl 0 {vnwl}
+xcell bl blb wl nwl vdd 0 bitcell
+
+* the forcing resistors are switched by alter, so that both curves come from one instance
+vforce force 0 0
+rforce_q xcell.q force 1m
+rforce_qb xcell.qb force 1e15
+
+.control
+set num_threads=1
+
+save v(nwl_row)
+tran 5p 4n
+meas tran nwl_level_v min v(nwl_row) from=1n to=4n
+if nwl_level_v > -0.1
+  echo "snm: nwl only reached $&nwl_level_v V"
+  quit 1
+end
+alterparam vnwl=$&nwl_level_v
+reset
+
+* sweep limits as shell variables, which outlive the plot they were computed in
+let step = vdd_level / 240
+set sweep_end = $&vdd_level
+set sweep_step = $&step
+set wr_singlescale
+save v(xcell.q) v(xcell.qb) v(nwl)
+dc vforce 0 $sweep_end $sweep_step
+meas dc nwl_used_v find v(nwl) at=0
+wrdata snm_force_q.txt v(xcell.qb)
+
+alter rforce_q resistance=1e15
+alter rforce_qb resistance=1m
+dc vforce 0 $sweep_end $sweep_step
+wrdata snm_force_qb.txt v(xcell.q)
+.endc
+
+.end
