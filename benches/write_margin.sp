@@ -1,5 +1,6 @@
 write trip margin of one bit cell at the bootstrapped nwl level
 
+* starting nwl level, replaced by the level the driver reaches
 .param vnwl={-0.23*vdd}
 .csparam vdd_level={vdd}
 
