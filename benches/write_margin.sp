@@ -45,7 +45,7 @@ cnwl_row nwl_row 0 11.52f
 .ic v(xrow14.q)={vdd} v(xrow14.qb)=0 v(xrow15.q)=0 v(xrow15.qb)={vdd}
 
 * cell under test storing 1 on the bl side, wl high; bl swept down from vdd
-vbl bl 0 pwl(0 {vdd} 10n {vdd} 510n 0)
+vbl bl 0 pwl(0 {vdd} 10n {vdd} 210n 0)
 vblb blb 0 {vdd}
 vwl wl 0 {vdd}
 vnwl nwl 0 {vnwl}
@@ -67,7 +67,7 @@ reset
 
 * a slow ramp rather than a dc sweep, because the operating point ignores a nodeset on the cell
 save v(xcell.q) v(xcell.qb) v(bl) v(nwl)
-tran 0.5n 510n
+tran 0.5n 210n
 meas tran nwl_used_v find v(nwl) at=0
 
 * the highest bl level with q below qb; zero if the cell never flips or did not start at 1
