@@ -72,7 +72,9 @@ class Waveform:
         self.points = [(0.0, initial)]
 
     def set(self, time_ns, level):
-        if level != self.points[-1][1]:
+        if time_ns <= 0:
+            self.points = [(0.0, level)]
+        elif level != self.points[-1][1]:
             self.points.append((time_ns, self.points[-1][1]))
             self.points.append((time_ns + EDGE_NS, level))
 
