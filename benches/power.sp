@@ -17,7 +17,7 @@ set num_threads=1
 
 * state at the first clock edge
 stop when time > 5n
-tran 100p 165n
+tran 100p 166n
 set filetype=ascii
 write first_edge.raw
 delete all

@@ -23,7 +23,7 @@ def netlist():
         f".subckt sourdine_ram {' '.join(pins)} vdd vss",
         "",
         "* clock tree into the interface registers and the access control",
-        "xclock clk_internal clk vdd vss sg13g2_buf_8",
+        "xclock clk_internal clk vdd vss sg13g2_buf_4",
         "",
         "* interface registers",
         "xctrl clk_internal rst_n ce we " + " ".join(bus("addr", 4)) + " " + " ".join(bus("din", BITS))
