@@ -1,0 +1,139 @@
+nwl bootstrap: one row written and read
+
+* boost rises this long after wl_en; the driver itself holds the kick until nwl has settled at 0 V
+.param gap=0.3n
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* address 0, write access at 1 ns, read access at 6 ns
+va a_in 0 0
+vwl_en wl_en_in 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd} 9n {vdd} 9.05n 0)
+vboost boost_in 0 pwl(0 0 {1n+gap} 0 {1.05n+gap} {vdd} 4n {vdd} 4.05n 0 {6n+gap} 0 {6.05n+gap} {vdd} 9n {vdd} 9.05n 0)
+vwd_en wd_en_in 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)
+vpch pch_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 4.6n {vdd} 4.65n 0 5.8n 0 5.85n {vdd} 9.6n {vdd} 9.65n 0)
+vpch_held pch_held_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 4.6n {vdd} 4.65n 0)
+
+* bench drivers
+xbuf_a a a_in vdd_bench 0 sg13g2_buf_2
+xbuf_wl_en wl_en wl_en_in vdd_bench 0 sg13g2_buf_2
+xbuf_boost boost boost_in vdd_bench 0 sg13g2_buf_2
+xbuf_wd_en wd_en wd_en_in vdd_bench 0 sg13g2_buf_2
+xbuf_pch pch_n pch_in vdd_bench 0 sg13g2_buf_2
+xbuf_pch_held pch_held_n pch_held_in vdd_bench 0 sg13g2_buf_2
+
+* decoder and the selected row
+xdecoder a a a a wl_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 decoder
+xdriver sel0 boost wl nwl vdd 0 wordline_driver
+
+* row wire, estimated
+cwl wl 0 8f
+cnwl nwl 0 8f
+
+* unselected rows, with lumped row loads
+.subckt idle_row sel boost vdd vss
+xdriver sel boost wl nwl vdd vss wordline_driver
+cwl wl vss 65f
+cnwl nwl vss 55f
+.ends idle_row
+xrow1 sel1 boost vdd 0 idle_row
+xrow2 sel2 boost vdd 0 idle_row
+xrow3 sel3 boost vdd 0 idle_row
+xrow4 sel4 boost vdd 0 idle_row
+xrow5 sel5 boost vdd 0 idle_row
+xrow6 sel6 boost vdd 0 idle_row
+xrow7 sel7 boost vdd 0 idle_row
+xrow8 sel8 boost vdd 0 idle_row
+xrow9 sel9 boost vdd 0 idle_row
+xrow10 sel10 boost vdd 0 idle_row
+xrow11 sel11 boost vdd 0 idle_row
+xrow12 sel12 boost vdd 0 idle_row
+xrow13 sel13 boost vdd 0 idle_row
+xrow14 sel14 boost vdd 0 idle_row
+xrow15 sel15 boost vdd 0 idle_row
+
+* column: bitline loads, precharge, write pull-down on bl
+.subckt bitline_pair bl blb pch_n wd_en vdd vss
+cbl bl vss 30f
+cblb blb vss 30f
+xpbl bl pch_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpblb blb pch_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnbl bl wd_en vss vss sg13_lv_nmos w=2u l=0.13u
+.ends bitline_pair
+
+* column 0 stays precharged through the read, and its cell draws through an ammeter
+xcolumn0 bl0 blb0 pch_held_n wd_en vdd 0 bitline_pair
+vread bl0 bl0_cell 0
+xcell0 bl0_cell blb0 wl nwl vdd 0 bitcell
+
+xcolumn1 bl1 blb1 pch_n wd_en vdd 0 bitline_pair
+xcolumn2 bl2 blb2 pch_n wd_en vdd 0 bitline_pair
+xcolumn3 bl3 blb3 pch_n wd_en vdd 0 bitline_pair
+xcolumn4 bl4 blb4 pch_n wd_en vdd 0 bitline_pair
+xcolumn5 bl5 blb5 pch_n wd_en vdd 0 bitline_pair
+xcolumn6 bl6 blb6 pch_n wd_en vdd 0 bitline_pair
+xcolumn7 bl7 blb7 pch_n wd_en vdd 0 bitline_pair
+xcolumn8 bl8 blb8 pch_n wd_en vdd 0 bitline_pair
+xcolumn9 bl9 blb9 pch_n wd_en vdd 0 bitline_pair
+xcolumn10 bl10 blb10 pch_n wd_en vdd 0 bitline_pair
+xcolumn11 bl11 blb11 pch_n wd_en vdd 0 bitline_pair
+xcolumn12 bl12 blb12 pch_n wd_en vdd 0 bitline_pair
+xcolumn13 bl13 blb13 pch_n wd_en vdd 0 bitline_pair
+xcolumn14 bl14 blb14 pch_n wd_en vdd 0 bitline_pair
+xcolumn15 bl15 blb15 pch_n wd_en vdd 0 bitline_pair
+xcell1 bl1 blb1 wl nwl vdd 0 bitcell
+xcell2 bl2 blb2 wl nwl vdd 0 bitcell
+xcell3 bl3 blb3 wl nwl vdd 0 bitcell
+xcell4 bl4 blb4 wl nwl vdd 0 bitcell
+xcell5 bl5 blb5 wl nwl vdd 0 bitcell
+xcell6 bl6 blb6 wl nwl vdd 0 bitcell
+xcell7 bl7 blb7 wl nwl vdd 0 bitcell
+xcell8 bl8 blb8 wl nwl vdd 0 bitcell
+xcell9 bl9 blb9 wl nwl vdd 0 bitcell
+xcell10 bl10 blb10 wl nwl vdd 0 bitcell
+xcell11 bl11 blb11 wl nwl vdd 0 bitcell
+xcell12 bl12 blb12 wl nwl vdd 0 bitcell
+xcell13 bl13 blb13 wl nwl vdd 0 bitcell
+xcell14 bl14 blb14 wl nwl vdd 0 bitcell
+xcell15 bl15 blb15 wl nwl vdd 0 bitcell
+
+* every cell starts storing 1, and the write flips the whole row
+.ic v(xcell0.q)={vdd} v(xcell0.qb)=0 v(xcell1.q)={vdd} v(xcell1.qb)=0
+.ic v(xcell2.q)={vdd} v(xcell2.qb)=0 v(xcell3.q)={vdd} v(xcell3.qb)=0
+.ic v(xcell4.q)={vdd} v(xcell4.qb)=0 v(xcell5.q)={vdd} v(xcell5.qb)=0
+.ic v(xcell6.q)={vdd} v(xcell6.qb)=0 v(xcell7.q)={vdd} v(xcell7.qb)=0
+.ic v(xcell8.q)={vdd} v(xcell8.qb)=0 v(xcell9.q)={vdd} v(xcell9.qb)=0
+.ic v(xcell10.q)={vdd} v(xcell10.qb)=0 v(xcell11.q)={vdd} v(xcell11.qb)=0
+.ic v(xcell12.q)={vdd} v(xcell12.qb)=0 v(xcell13.q)={vdd} v(xcell13.qb)=0
+.ic v(xcell14.q)={vdd} v(xcell14.qb)=0 v(xcell15.q)={vdd} v(xcell15.qb)=0
+
+.control
+set num_threads=1
+save v(nwl) v(vdd) v(xdriver.kick) v(xdriver.pull_up_n) i(vread)
++ v(xcell0.q) v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q)
++ v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q)
++ v(xcell0.qb) v(xcell1.qb) v(xcell2.qb) v(xcell3.qb) v(xcell4.qb) v(xcell5.qb) v(xcell6.qb) v(xcell7.qb)
++ v(xcell8.qb) v(xcell9.qb) v(xcell10.qb) v(xcell11.qb) v(xcell12.qb) v(xcell13.qb) v(xcell14.qb) v(xcell15.qb)
+tran 2p 10.5n
+
+meas tran nwl_min_v min v(nwl)
+
+* gate oxide on the nwl-gated pmos devices (gate to well at vdd, or to a storage node) and on the nwl pull-up (gate to drain)
+let oxide = v(vdd) - v(nwl)
+foreach node xdriver.pull_up_n xcell0.q xcell1.q xcell2.q xcell3.q xcell4.q xcell5.q xcell6.q xcell7.q xcell8.q xcell9.q xcell10.q xcell11.q xcell12.q xcell13.q xcell14.q xcell15.q xcell0.qb xcell1.qb xcell2.qb xcell3.qb xcell4.qb xcell5.qb xcell6.qb xcell7.qb xcell8.qb xcell9.qb xcell10.qb xcell11.qb xcell12.qb xcell13.qb xcell14.qb xcell15.qb
+  let across = v($node) - v(nwl)
+  let oxide = (oxide + across + abs(oxide - across)) / 2
+end
+meas tran oxide_max_v max oxide
+
+* read current of cell 0 over 1 ns from the read kick
+let half = v(vdd)[0] / 2
+meas tran read_kick when v(xdriver.kick)=$&half fall=1 td=6n
+let read_end = read_kick + 1n
+meas tran read_current avg i(vread) from=$&read_kick to=$&read_end
+let read_current_ua = read_current * 1e6
+echo "read_current_ua = $&read_current_ua"
+.endc
+
+.end

@@ -1,0 +1,70 @@
+.subckt wordline_driver sel boost wl nwl vdd vss
+
+* select inverse
+xpsel sel_n sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; drives the wordline stage
+xnsel sel_n sel vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* wordline, nand of sel_n and nwl
+* wl stays high until nwl is back above a threshold, so it falls only after nwl has returned
+xpwl wl sel_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 32 access gates and wire
+xpwlhold wl nwl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper only
+xnwl wl sel_n wl_fall vss sg13_lv_nmos w=2u l=0.13u ; fall is not timing critical
+xnwlhold wl_fall nwl vss vss sg13_lv_nmos w=2u l=0.13u
+
+* nwl low detector and settling delay
+* the release waits for nwl to settle at 0 V, so a boost edge that arrives early cannot kick from a high level
+xpdetect nwl_sense nwl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; ratioed 1 to 3, trips near the nmos threshold
+xndetect nwl_sense nwl vss vss sg13_lv_nmos w=1.5u l=0.13u
+xpsettle nwl_sense_n nwl_sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; small, sets the settling time
+xnsettle nwl_sense_n nwl_sense vss vss sg13_lv_nmos w=0.5u l=0.13u
+xplow nwl_low nwl_sense_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives the release gates
+xnlow nwl_low nwl_sense_n vss vss sg13_lv_nmos w=1u l=0.13u
+
+* wordline up and row selected
+xpset1 set_n wl vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpset2 set_n sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnset1 set_n wl set_mid vss sg13_lv_nmos w=2u l=0.13u ; falling edge starts the pull-down
+xnset2 set_mid sel vss vss sg13_lv_nmos w=2u l=0.13u
+
+* release, boost high and nwl low
+xprelease1 release_n boost vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; light load on the global boost line
+xprelease2 release_n nwl_low vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xnrelease1 release_n boost release_mid vss sg13_lv_nmos w=0.8u l=0.13u
+xnrelease2 release_mid nwl_low vss vss sg13_lv_nmos w=0.8u l=0.13u
+
+* nwl pull-down enable, set and not released
+xppd1 pull_down_mid set_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; two in series onto the wide gate
+xppd2 pull_down nwl_low pull_down_mid vdd sg13_lv_pmos w=3u l=0.13u ng=2
+xppd3 pull_down boost pull_down_mid vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper once nwl is low
+xnpd1 pull_down set_n vss vss sg13_lv_nmos w=1u l=0.13u
+xnpd2 pull_down boost pull_down_low vss sg13_lv_nmos w=2u l=0.13u ; release edge
+xnpd3 pull_down_low nwl_low vss vss sg13_lv_nmos w=2u l=0.13u
+
+* nwl pull-down
+xnnwl nwl pull_down vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; nwl to 0 V in about 0.1 ns at ss
+
+* kick plate, falls only once the pull-down is off
+xpkn1 kick_mid release_n vdd vdd sg13_lv_pmos w=3u l=0.13u ; two in series
+xpkn2 kick_n pull_down kick_mid vdd sg13_lv_pmos w=3u l=0.13u
+xnkn1 kick_n release_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnkn2 kick_n pull_down vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpkick1 kick kick_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; holds the plate while nwl is pulled down
+xpkick2 kick sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnkick1 kick kick_n kick_low vss sg13_lv_nmos w=4u l=0.13u ; plate edge of about 60 ps
+xnkick2 kick_low sel vss vss sg13_lv_nmos w=4u l=0.13u
+
+* kick and hold capacitors
+* the bottom plates go on the driven nodes, so that their parasitics load the drivers and not nwl
+xckick nwl kick cap_cmim w=4.2u l=4.2u ; ratio set by the oxide at 1.32 V, wcs, late boost
+xchold nwl vss cap_cmim w=5.2u l=5.2u ; halves the coupling from the cells onto the floating nwl
+
+* nwl pull-up enable, not selected and kick plate high
+xppu1 pull_up_n kick vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xppu2 pull_up_n sel_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xnpu1 pull_up_n kick pull_up_mid vss sg13_lv_nmos w=0.6u l=0.13u
+xnpu2 pull_up_mid sel_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* nwl pull-up
+xpnwl nwl pull_up_n vdd vdd sg13_lv_pmos w=3u l=0.13u ; sees vdd minus nwl from gate to drain
+
+.ends wordline_driver
