@@ -53,7 +53,7 @@ xrow13 sel13 boost vdd 0 idle_row
 xrow14 sel14 boost vdd 0 idle_row
 xrow15 sel15 boost vdd 0 idle_row
 
-* column: bitline loads, precharge, write pull-down on bl
+* bitline pair with its load, precharge and write pull-down on bl
 .subckt bitline_pair bl blb pch_n wd_en vdd vss
 cbl bl vss 30f
 cblb blb vss 30f
