@@ -46,8 +46,7 @@ xn out in vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * start delay, longer than flop clock-to-output plus predecode
 xd1 clk c1 vdd vss timing_delay
-xd2 c1 c2 vdd vss timing_delay
-xd3 c2 clk_late vdd vss timing_delay
+xd2 c1 clk_late vdd vss timing_delay
 
 * start pulse, only for a read or a write
 xpw1 clk_late p0 vdd vss timing_delay
@@ -66,10 +65,11 @@ xwlg act rst_n wl_en_n vdd vss timing_nand2
 xwl wl_en_n wl_en vdd vss timing_driver
 
 * read end: latches close first, then the wordline and sense enable fall
+* the latches open with the sense start, because they ignore an amplifier whose outputs are both high
 xs1 sae s1 vdd vss timing_delay
 xs2 s1 close vdd vss timing_delay
 xclosen close close_n vdd vss timing_inv
-xleg sae close_n le_n vdd vss timing_nand2
+xleg sae_start close_n le_n vdd vss timing_nand2
 xle le_n le vdd vss timing_driver
 
 * write end
@@ -100,8 +100,17 @@ xbg wl_en boost_late boost_n vdd vss timing_nand2
 xbd boost_n boost vdd vss timing_driver
 
 * precharge off with the access, back on once every wordline is low
+* the wordline falls about 1.3 ns after wl_en at ss, after its nwl has returned
 xpc1 wl_en pc1 vdd vss timing_delay
 xpc2 pc1 pc2 vdd vss timing_delay
-xpcg act pc2 precharge vdd vss timing_nor2
+xpc3 pc2 pc3 vdd vss timing_delay
+xpc4 pc3 pc4 vdd vss timing_delay
+xpc5 pc4 pc5 vdd vss timing_delay
+xpc6 pc5 pc6 vdd vss timing_delay
+xpc7 pc6 pc7 vdd vss timing_delay
+xpc8 pc7 pc8 vdd vss timing_delay
+xpc9 pc8 pc9 vdd vss timing_delay
+xpc10 pc9 wordline_low vdd vss timing_delay
+xpcg act wordline_low precharge vdd vss timing_nor2
 xpcd precharge pch_n vdd vss timing_driver
 .ends timing
