@@ -100,7 +100,9 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
      - At ss, code 0 near the end of the kick and 0.85 ns steps make the model's trim pick
        code 2, which uses the whole 4.0 ns access limit.
      - moderate
-     - Code 0 set to about 0.6 ns of development at ss and steps of about 0.4 ns.
+     - Code 0 placed near 0.6 ns of development at ss and steps of about 0.4 ns, so code 1 gives
+       106 mV and reads in 3.7 ns at ss. Whether the model's trim picks code 2, which would read
+       in about 4.1 ns, is open until the model exists.
      - Delay-line runs at ss; ``bl_diff_at_sae`` and ``access_time``; the trim bench (not built
        yet).
    * - 14
@@ -109,8 +111,9 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
      - moderate
      - Every stage of the delay line is gated by its start, so all taps clear within two gate
        delays of the start falling.
-     - Consecutive reads at every code from the trimmed one to 7 at 100 MHz, to be a row of the
-       trim bench (not built yet).
+     - One macro run at ss, -20 C and code 7 outside sign-off (back-to-back reads at 100 MHz,
+       no error, 6.2 ns access). Consecutive reads at every code from the trimmed one to 7 are
+       to be a row of the trim bench (not built yet).
    * - 15
      - The output latch was transparent on sense enable alone, so it closed on the same edge that
        reopens the isolation devices.

@@ -1,0 +1,128 @@
+Design failures
+===============
+
+Each failure below was met while building the first cut, with its cause and the fix that was
+taken. Corners are named as in the sign-off configuration (ss is 1.08 V and -20 C unless a
+temperature is given).
+
+Bit cell and array
+------------------
+
+A narrower pull-down leaked more.
+   A 0.15 um pull-down leaked 0.53 nA at ff, 85 C, 1.32 V against 0.43 nA at 0.2 um, because of
+   the narrow-width effect. The pull-downs are 0.2 um wide, in the flat minimum from 0.18 to
+   0.22 um at 0.13 um length.
+
+The access chain sat on the read-current row.
+   At 0.5 um width the chain gave 3.57 uA at ss with NWL at -0.248 V, 2% over the 3.5 uA row.
+   It is 0.6 um wide.
+
+A weak kick could pass the margin benches.
+   NWL near 0 V gives a higher read SNM, so a broken bootstrap looked like a better cell. The SNM
+   and write-margin benches stop with an error when the driver's lowest NWL is above -0.1 V.
+
+The write-margin operating point was metastable.
+   A node set was ignored after ``reset``, and the DC operating point put the cell at q = qb =
+   0.615 V. The bitline is now swept by a slow transient ramp from a state set by ``.ic``.
+
+Control-language traps in the margin benches.
+   ngspice rejects ``{vdd}`` in a ``dc`` command of the control section, forgets a ``let``
+   vector when the next analysis makes a new plot, and reads ``<`` in ``let`` as a redirection.
+   The benches pass vdd through ``.csparam``, keep sweep limits in ``set`` variables and compare
+   with ``lt`` and ``gt``.
+
+Wordline driver and NWL bootstrap
+---------------------------------
+
+NWL was kicked from vdd.
+   Boost came before the NWL pull-down had engaged (a 0.3 ns gap at ss), so the kick started from
+   vdd, NWL stopped at +0.72 V and the write failed. The release now waits for an NWL-low detector
+   as well as for boost. A first version of the detector's delay had an odd number of inversions
+   and released at once; it has an even number.
+
+The kick plate was pulled down by coupling.
+   When NWL fell, the plate held by a 0.5 um PMOS fell to about 0.54 V and the kick lost swing.
+   The plate pull-up is 2 um wide.
+
+NWL drifted up after an early kick.
+   The stored-1 nodes recovering after NWL opened pushed NWL up by 30 to 40 mV in 1 ns, and the
+   read current at ss was 2.5 uA. A settling delay after the detector, a 40 fF MIM hold capacitor
+   on NWL and a kick capacitor sized for the late-boost case give 3.66 uA.
+
+The oxide limit was set by a late boost.
+   A boost 1 ns after wl_en kicks from exactly 0 V after the cells have settled, and reached
+   -0.333 V at ss, 1.32 V. The kick capacitor was reduced to 4.2 um by 4.2 um.
+
+Boost edges were slow.
+   The first pull-down enable put about 7 um of gate a row on the global boost line. A release
+   NAND and an AOI enable bring it to about 3.7 um a row.
+
+Column
+------
+
+dout fell 0.75 ns after the latch enable at ss.
+   The output latch node that was not pulled down rose only through a minimum feedback PMOS.
+   PMOS stacks now drive the other storage node too.
+
+A systematic offset followed the previous dout.
+   The stack PMOS gates on q and qb changed capacitance with their drain state, which gave 3 to
+   5 mV of offset that depended on the last read (4.997 mV mean at ff over 30 samples). They are
+   driven through a second inverter, and the offset is 0.02 mV either way without mismatch.
+
+The latch resolved slowly near the flip point at ss.
+   Its balance point at 1.08 V, -20 C sits at both thresholds, so 1.35 ns of sense enable was not
+   enough at 0.05 mV steps of the offset search. The offset bench holds sense enable for 5 ns
+   before reading the decision.
+
+The offset bench read every sample as failed.
+   Its check required dout to be at or above 0 V, but the low output sits a few microvolts below
+   ground. The check looks only for the placeholder that a failed measure leaves.
+
+Access timing
+-------------
+
+The access latch did not set.
+   The start pulse of about 0.15 ns could not flip the NAND latch once its output drove the
+   wordline, write, sense and precharge gates, and the latch sat near mid-rail. The latch output
+   is buffered by two inverters before it fans out, and the pulse is two delay pairs wide.
+
+Precharge was still on when the wordline rose.
+   ``pch_n`` was taken from the buffered ``wl_en`` through a NOR gate and a three-stage driver,
+   and rose 0.5 ns after ``wl_en`` at ss. It now comes from the access latch through one NOR gate
+   and one inverting driver, level with ``wl_en``.
+
+Precharge began while the wordline was still high.
+   The wordline falls about 1.3 ns after ``wl_en`` at ss, after its NWL has returned, but
+   precharge waited only two delay pairs. It now waits ten.
+
+Read access missed 4.0 ns at ss.
+   The first macro run at ss gave 4.19 ns at -20 C and 4.28 ns at 85 C. The output latches opened
+   only after sense enable through a gate and a driver, and the start delay held three delay
+   pairs where the address needs two. The latches now open with the sense start, which is safe
+   because they ignore an amplifier whose outputs are both high, and the start delay has two
+   pairs.
+
+Sense-enable delay line
+-----------------------
+
+Code 0 came 1.7 ns after the sense start at ss.
+   Five stages before the first tap and a select tree of 0.3 um transmission gates added 0.8 ns
+   to the chain. The first tap now follows three stages and the select devices are 0.5 um wide,
+   which gives 1.4 ns at code 0 and 0.38 to 0.43 ns a code at ss.
+
+Benches
+-------
+
+The stimulus had two points at time zero.
+   A pin that starts high was written as a point at 0 ns followed by an edge at 0 ns, and ngspice
+   warned of non-increasing PWL times. The generator now replaces the first point instead.
+
+The macro operating point took minutes.
+   With only the storage nodes set by ``.ic``, dynamic gmin stepping needed about 380 Newton
+   iterations of 0.18 s each on the whole macro. Each macro bench now runs one transient, stops
+   at the first clock edge to write the storage nodes and resumes, so the operating point is
+   solved once a run.
+
+The power bench ended before its last cycle.
+   The transient stopped at the last source edge, before the sixteenth cycle had ended at the
+   pin, and the figure script refused the short record. The transient runs 1 ns longer.
