@@ -1,5 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIG = signoff/sourdine.toml
 
 GENERATED = cells/sourdine_ctrl.sp cells/sourdine_ram.sp cells/array.sp benches/array_6t.sp \
@@ -25,7 +26,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 

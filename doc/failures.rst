@@ -126,3 +126,10 @@ The macro operating point took minutes.
 The power bench ended before its last cycle.
    The transient stopped at the last source edge, before the sixteenth cycle had ended at the
    pin, and the figure script refused the short record. The transient runs 1 ns longer.
+
+Supply power is over its limit.
+   The power bench gives 0.368 mW at tt with an ``sg13g2_buf_8`` clock buffer and 0.385 mW after
+   the clock buffer was reduced to ``sg13g2_buf_4`` and the output latches were opened with the
+   sense start, against 0.3 mW. The supply current in 0.25 ns bins puts about 0.35 pJ on each
+   clock edge, 0.9 pJ on a write's bitlines and precharge and 1.1 pJ on a read's sensing and
+   outputs. The row stays open.
