@@ -56,6 +56,10 @@ vforce force 0 0
 rforce_q xcell.q force 1m
 rforce_qb xcell.qb force 1e15
 
+* a 1 Tohm shunt on every node lets the dc sweeps converge where the row's inner access nodes
+* float; it moves the snm by under 1 mV (fs, -20 C, sample 1)
+.options rshunt=1e12
+
 .control
 set num_threads=1
 

@@ -123,6 +123,12 @@ The macro operating point took minutes.
    at the first clock edge to write the storage nodes and resumes, so the operating point is
    solved once a run.
 
+One SNM sample failed its operating point.
+   At fs, -20 C, sample 39 of 40, the DC sweep after the wordline-driver transient stopped with
+   "timestep too small" at its first point, because the inner access nodes of the row's cells float
+   between two off devices. A 1 Tohm shunt on every node of the SNM bench lets it converge and
+   moves the SNM of sample 1 by 0.8 mV.
+
 The power bench ended before its last cycle.
    The transient stopped at the last source edge, before the sixteenth cycle had ended at the
    pin, and the figure script refused the short record. The transient runs 1 ns longer.

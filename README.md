@@ -63,7 +63,8 @@ samples while designing; sign-off runs 40. The figures of the sign-off run itsel
 `build/signoff/sourdine/report.json` after `make test`.
 
 One macro transient at ss takes about 11.5 CPU minutes (ss run of the macro bench, on 8 cores
-shared with other runs), against a plan of 6. The write and read sequence, the access time and
+shared with other runs), against a plan of 6, and a whole `.ci/run` on a clean clone took 39
+minutes on 8 cores (280 CPU minutes) against a target of 30. The write and read sequence, the access time and
 the differential at code 7 were also run once at ss and -20 C outside sign-off: no error, 6.2 ns
 access.
 
