@@ -5,11 +5,19 @@ CONFIG = signoff/sourdine.toml
 
 GENERATED = cells/sourdine_ctrl.sp cells/sourdine_ram.sp cells/array.sp benches/array_6t.sp \
 	benches/macro_stimulus.inc benches/power_stimulus.inc benches/reset_stimulus.inc \
-	benches/macro_background.ic benches/power_background.ic benches/reset_background.ic
+	benches/macro_background.ic benches/power_background.ic benches/reset_background.ic \
+	benches/leakage_background.ic
 
-.PHONY: all netlists check-generated pytest signoff test macro clean
+.PHONY: all setup netlists check-generated pytest signoff test macro crossings clean
 
 all: netlists
+
+# python packages of the measurement code, once per requirements change
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	mkdir -p build && touch $@
 
 netlists:
 	$(PYTHON) cells/ctrl_netlist.py
@@ -22,18 +30,27 @@ netlists:
 check-generated: netlists
 	git diff --exit-code -- $(GENERATED)
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
 test: check-generated pytest signoff
 
-macro:
+macro: setup
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+
+# block benches beyond the sign-off corners, outside CI; figures go to doc/crossings.rst
+CROSSINGS = ff_hot_low,ff_cold_high,ff_cap_high,ss_cap_low
+
+crossings: setup
+	$(SIGNOFF) sim -j $(JOBS) --out build/crossings/blocks --samples 8 benches/crossings.toml \
+		nwl snm write_margin sa_offset leakage --corner $(CROSSINGS)
+	$(SIGNOFF) sim -j $(JOBS) --out build/crossings/macro benches/crossings.toml macro \
+		--corner ff_hot_low,ss_cap_low
 
 clean:
 	rm -rf build
