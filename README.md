@@ -79,7 +79,9 @@ make macro
 make test
 ```
 
-`make test` is what CI runs (`.ci/run` installs the Python packages first). It needs:
+Each target installs the pinned Python packages of `requirements.txt` on its first run. `make test`
+is what CI runs: `.ci/run` installs make, git, patch and Icarus with apt where they are missing,
+then calls `make test` and prints the CPU minutes of the whole run. It needs:
 
 - `signoff`, the project's sign-off command, which judges every bench against the locked limits.
   Only a run whose last line is `SIGNOFF PASS` is signed off. While any row stands in
@@ -87,6 +89,11 @@ make test
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
 - Yosys with the kit's standard-cell Liberty, for the interface registers.
 - Python 3 with numpy, scipy and pytest (`requirements.txt`).
+
+`make crossings` runs the block benches (nwl, snm, write_margin, sa_offset, leakage) and the
+macro bench beyond the sign-off corners, at the crossings of `benches/crossings.toml`: ff devices
+at 1.08 V and 85 C, ff at 1.32 V and -20 C, ff devices with the MIM capacitor high at 1.32 V, and
+ss devices with the MIM capacitor low at 1.08 V and -20 C. It is not part of CI.
 
 ## Pins
 
