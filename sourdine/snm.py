@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from sourdine.waveform import WaveformError, read_table
+
 FORCE_Q_FILE = "snm_force_q.txt"
 FORCE_QB_FILE = "snm_force_qb.txt"
 MINIMUM_POINTS = 11
@@ -14,33 +16,16 @@ class CurveError(ValueError):
 
 
 def read_curve(path):
-    """Return (forced, response) from a two-column wrdata file."""
-    if not os.path.isfile(path):
-        raise CurveError(f"{path}: no such file")
-
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                # wrdata writes one line of vector names with wr_vecnames
-                if number == 1 and not rows:
-                    continue
-                raise CurveError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if len(values) != 2:
-                raise CurveError(f"{path}:{number}: expected 2 columns, found {len(values)}")
-            rows.append(values)
-
-    if len(rows) < MINIMUM_POINTS:
-        raise CurveError(f"{path}: {len(rows)} points, need at least {MINIMUM_POINTS}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
+    """Return (forced, response) from a two-column wrdata file without a header."""
+    try:
+        table = read_table(path, names=["forced", "response"])
+    except WaveformError as error:
+        raise CurveError(str(error)) from None
+    forced, response = table["forced"], table["response"]
+    if len(forced) < MINIMUM_POINTS:
+        raise CurveError(f"{path}: {len(forced)} points, need at least {MINIMUM_POINTS}")
+    if not (np.all(np.isfinite(forced)) and np.all(np.isfinite(response))):
         raise CurveError(f"{path}: values that are not finite")
-    forced, response = data[:, 0], data[:, 1]
     if not np.all(np.diff(forced) > 0):
         raise CurveError(f"{path}: forced voltage is not strictly increasing")
     return forced, response

@@ -16,33 +16,42 @@ def node_name(name):
     return name
 
 
-def read_table(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames: one header line, then columns."""
+def read_table(path, names=None):
+    """A wrdata file written with wr_singlescale, as a dict of columns.
+
+    With wr_vecnames the first line names the columns. A file written without it has
+    no header, and the caller gives the column names in names.
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such file")
     lines = path.read_text().splitlines()
     if not lines:
         raise WaveformError(f"{path}: empty")
-    names = [node_name(name) for name in lines[0].split()]
+    first = 1
+    if names is None:
+        names = [node_name(name) for name in lines[0].split()]
+    else:
+        first = 0
     if len(names) < 2 or len(set(names)) != len(names):
         raise WaveformError(f"{path}: header is not a list of distinct vector names")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in enumerate(lines[first:], start=first + 1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != len(names):
-            raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
         try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise WaveformError(f"{path}:{number}: {error}") from None
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+        if len(values) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(values)} fields, expected {len(names)}")
+        rows.append(values)
     if len(rows) < 2:
         raise WaveformError(f"{path}: fewer than two samples")
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError(f"{path}: time is not monotonic")
+        raise WaveformError(f"{path}: {names[0]} is not increasing")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
