@@ -16,6 +16,7 @@ BITS = 16
 WORDS = 16
 SAMPLE_BEFORE_EDGE = 0.1e-9
 STORAGE_NODE = re.compile(r"xarray\.xr\d+c\d+\.(q|qb)$")
+SUPPLY_METER = re.compile(r"i\(vmeter_(\w+)\)$")
 
 
 @dataclass
@@ -69,7 +70,7 @@ def clock_edges(table, pattern, vdd):
     return edges
 
 
-def read_figures(table, pattern, vdd, bits=BITS):
+def read_figures(table, pattern, vdd, bits=BITS, bitlines=True):
     """Read errors, access time (s) and smallest bitline differential at sense enable (V)."""
     time = table["time"]
     edges = clock_edges(table, pattern, vdd)
@@ -98,6 +99,8 @@ def read_figures(table, pattern, vdd, bits=BITS):
         if not len(sense):
             unsensed += 1
             continue
+        if not bitlines:
+            continue
         for bit in range(bits):
             bl = value_at(time, vector(table, f"xram.bl{bit}"), sense[0])
             blb = value_at(time, vector(table, f"xram.blb{bit}"), sense[0])
@@ -118,18 +121,39 @@ def unset_nodes(raw, vdd, expected_count=2 * WORDS * BITS):
     return sum(1 for name in nodes if 0.2 * vdd < raw[name][-1] < 0.8 * vdd)
 
 
-def average_power(table, pattern, vdd, supply="i(vdd)"):
-    """Mean power (W) drawn from the macro supply from the first clock edge over the cycles."""
+def cycle_window(table, pattern, vdd):
+    """Samples from the first clock edge over the pattern's cycles, and the number of cycles."""
     time = table["time"]
     edges = clock_edges(table, pattern, vdd)
     start = edges[0]
     stop = edges[0] + len(pattern.cycles) * (edges[1] - edges[0])
     if stop > time[-1]:
         raise WaveformError("the waveforms end before the last cycle")
-    window = (time >= start) & (time <= stop)
+    return (time >= start) & (time <= stop), len(pattern.cycles)
+
+
+def average_power(table, pattern, vdd, supply="i(vdd)"):
+    """Mean power (W) drawn from the macro supply from the first clock edge over the cycles."""
+    time = table["time"]
+    window, _ = cycle_window(table, pattern, vdd)
     current = -vector(table, supply)[window]
     charge = np.trapezoid(current, time[window])
     return vdd * charge / (time[window][-1] - time[window][0])
+
+
+def group_energies(table, pattern, vdd):
+    """Energy a cycle (J) drawn by each block group through its ammeter, by group name."""
+    time = table["time"]
+    window, cycles = cycle_window(table, pattern, vdd)
+    energies = {}
+    for name in table:
+        match = SUPPLY_METER.match(name)
+        if match:
+            charge = np.trapezoid(table[name][window], time[window])
+            energies[match.group(1)] = vdd * charge / cycles
+    if not energies:
+        raise WaveformError("no block-group ammeter in the waveforms")
+    return energies
 
 
 def main(argv=None):
@@ -147,7 +171,7 @@ def main(argv=None):
     pattern = load_pattern(arguments.pattern or Path("benches") / f"{bench}_pattern.csv")
     table = read_table(arguments.directory / "waves.txt")
     vdd = arguments.vdd
-    figures = read_figures(table, pattern, vdd)
+    figures = read_figures(table, pattern, vdd, bitlines=bench == "macro")
     if bench == "reset":
         print(f"corrupted_bits = {figures['read_errors']}")
         return 0
@@ -155,6 +179,8 @@ def main(argv=None):
     print(f"read_errors = {figures['read_errors']}")
     if bench == "power":
         print(f"avg_power_mw = {average_power(table, pattern, vdd) * 1e3:.5g}")
+        for group, energy in sorted(group_energies(table, pattern, vdd).items()):
+            print(f"energy_{group}_pj = {energy * 1e12:.4g}")
         return 0
     if figures["access"] is not None:
         print(f"access_ns = {figures['access'] * 1e9:.4g}")

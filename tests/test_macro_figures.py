@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sourdine.macro_figures import Pattern, average_power, load_pattern, main, read_figures, unset_nodes
+from sourdine.macro_figures import (Pattern, average_power, group_energies, load_pattern, main, read_figures,
+                                    unset_nodes)
 from sourdine.waveform import WaveformError, crossings, read_raw, read_table
 
 VDD = 1.2
@@ -115,6 +116,62 @@ def test_average_power_of_a_known_current():
     table, pattern = synthetic([0, 0, 0])
     table["i(vdd)"] = np.full_like(table["time"], -100e-6)
     assert average_power(table, pattern, VDD) == pytest.approx(120e-6, rel=1e-3)
+
+
+def test_reads_without_bitlines_need_no_bitline_vectors():
+    table, pattern = synthetic([0b01, 0b10])
+    table = {name: values for name, values in table.items() if ".bl" not in name}
+    figures = read_figures(table, pattern, VDD, bits=2, bitlines=False)
+    assert figures["read_errors"] == 0
+    assert figures["bl_diff"] is None
+    with pytest.raises(WaveformError, match="xram.bl0"):
+        read_figures(table, pattern, VDD, bits=2)
+
+
+def test_group_energies_of_known_currents():
+    table, pattern = synthetic([0, 0, 0])
+    time = table["time"]
+    table["i(vmeter_ctrl)"] = np.full_like(time, 50e-6)
+    # a 200 uA, 1 ns pulse in each cycle, and one before the first edge that must not count
+    pulses = sum(ramp(time, 6e-9 + cycle * 10e-9, 0, 200e-6, width=1e-12)
+                 - ramp(time, 7e-9 + cycle * 10e-9, 0, 200e-6, width=1e-12) for cycle in range(3))
+    table["i(vmeter_latch)"] = pulses
+    table["i(vmeter_timing)"] = ramp(time, 1e-9, 0, 300e-6, width=1e-12) - ramp(time, 3e-9, 0, 300e-6, width=1e-12)
+    energies = group_energies(table, pattern, VDD)
+    assert sorted(energies) == ["ctrl", "latch", "timing"]
+    assert energies["ctrl"] == pytest.approx(0.6e-12, rel=1e-3)
+    assert energies["latch"] == pytest.approx(0.24e-12, rel=1e-2)
+    assert energies["timing"] == pytest.approx(0.0, abs=1e-16)
+
+
+def test_group_energies_add_up_to_the_supply_power():
+    table, pattern = synthetic([0, 0])
+    time = table["time"]
+    table["i(vmeter_array)"] = np.full_like(time, 10e-6)
+    table["i(vmeter_rows)"] = np.full_like(time, 30e-6)
+    table["i(vdd)"] = -(table["i(vmeter_array)"] + table["i(vmeter_rows)"])
+    energies = group_energies(table, pattern, VDD)
+    assert energies["rows"] == pytest.approx(3 * energies["array"], rel=1e-6)
+    assert sum(energies.values()) / 10e-9 == pytest.approx(average_power(table, pattern, VDD), rel=1e-3)
+
+
+def test_group_energies_need_an_ammeter():
+    table, pattern = synthetic([0, 0])
+    table["i(vdd)"] = np.full_like(table["time"], -100e-6)
+    with pytest.raises(WaveformError, match="ammeter"):
+        group_energies(table, pattern, VDD)
+
+
+def test_table_without_header_takes_given_names(tmp_path):
+    path = tmp_path / "curve.txt"
+    path.write_text(" 0 1.2\n 0.5 0.6\n 1.0 0\n")
+    table = read_table(path, names=["forced", "response"])
+    assert list(table["response"]) == [1.2, 0.6, 0.0]
+    with pytest.raises(WaveformError, match="fields"):
+        read_table(path, names=["forced", "response", "extra"])
+    path.write_text(" 1.0 0\n 0.5 0.6\n")
+    with pytest.raises(WaveformError, match="increasing"):
+        read_table(path, names=["forced", "response"])
 
 
 def test_readers_reject_missing_and_garbled_files(tmp_path):
