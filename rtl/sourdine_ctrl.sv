@@ -11,17 +11,26 @@ module sourdine_ctrl (
     output logic [15:0] d
 );
 
+    // the address stays on the free clock, because a clock gate would delay the read path
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rd <= 1'b0;
             wr <= 1'b0;
             a  <= '0;
-            d  <= '0;
         end else begin
             rd <= ce & ~we;
             wr <= ce & we;
             a  <= addr;
-            d  <= din;
+        end
+    end
+
+    // write data only on a write; synthesis turns the enable into a clock gate
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            d <= '0;
+        end else if (ce & we) begin
+            d <= din;
         end
     end
 
