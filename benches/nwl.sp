@@ -1,7 +1,7 @@
 nwl bootstrap: one row written and read
 
 * boost rises this long after wl_en; the driver itself holds the kick until nwl has settled at 0 V
-.param gap=0.3n
+.param gap=0.1n
 
 * supplies
 vdd vdd 0 {vdd}

@@ -8,8 +8,8 @@ xnsel sel_n sel vss vss sg13_lv_nmos w=1.5u l=0.13u
 * wl stays high until nwl is back above a threshold, so it falls only after nwl has returned
 xpwl wl sel_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 32 access gates and wire
 xpwlhold wl nwl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper only
-xnwl wl sel_n wl_fall vss sg13_lv_nmos w=2u l=0.13u ; fall is not timing critical
-xnwlhold wl_fall nwl vss vss sg13_lv_nmos w=2u l=0.13u
+xnwl wl sel_n wl_fall vss sg13_lv_nmos w=4u l=0.13u ng=2 ; ends the read within about 0.1 ns of nwl return
+xnwlhold wl_fall nwl vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * nwl low detector and settling delay
 * the release waits for nwl to settle at 0 V, so a boost edge that arrives early cannot kick from a high level
@@ -46,10 +46,10 @@ xnnwl nwl pull_down vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; nwl to 0 V in about
 * kick plate, falls only once the pull-down is off
 xpkn1 kick_mid release_n vdd vdd sg13_lv_pmos w=3u l=0.13u ; two in series
 xpkn2 kick_n pull_down kick_mid vdd sg13_lv_pmos w=3u l=0.13u
-xnkn1 kick_n release_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-xnkn2 kick_n pull_down vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnkn1 kick_n release_n vss vss sg13_lv_nmos w=0.8u l=0.13u ; plate back up soon after the boost falls
+xnkn2 kick_n pull_down vss vss sg13_lv_nmos w=0.8u l=0.13u
 xpkick1 kick kick_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; holds the plate while nwl is pulled down
-xpkick2 kick sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpkick2 kick sel vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xnkick1 kick kick_n kick_low vss sg13_lv_nmos w=4u l=0.13u ; plate edge of about 60 ps
 xnkick2 kick_low sel vss vss sg13_lv_nmos w=4u l=0.13u
 
@@ -61,10 +61,10 @@ xchold nwl vss cap_cmim w=5.2u l=5.2u ; halves the coupling from the cells onto 
 * nwl pull-up enable, not selected and kick plate high
 xppu1 pull_up_n kick vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 xppu2 pull_up_n sel_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xnpu1 pull_up_n kick pull_up_mid vss sg13_lv_nmos w=0.6u l=0.13u
-xnpu2 pull_up_mid sel_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnpu1 pull_up_n kick pull_up_mid vss sg13_lv_nmos w=1.2u l=0.13u
+xnpu2 pull_up_mid sel_n vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * nwl pull-up
-xpnwl nwl pull_up_n vdd vdd sg13_lv_pmos w=3u l=0.13u ; sees vdd minus nwl from gate to drain
+xpnwl nwl pull_up_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; sees vdd minus nwl from gate to drain
 
 .ends wordline_driver
