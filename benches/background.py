@@ -13,8 +13,9 @@ import stimulus  # noqa: E402
 # benches that count storage nodes left between the rails at the first clock edge
 UNSET_CHECKED = ("macro", "power")
 
-# inner node (between access and decoupling device) of every read row: the side holding 1 starts
-# at ground and the side holding 0 at vdd, the state that gives the smallest differential at sense enable
+# inner node between the access and decoupling devices of every read row, set to the bad extreme:
+# the side holding 1 at ground, so that its bitline shares charge into it and the stored 1 droops,
+# and the side holding 0 at vdd, so that it must discharge before the read current flows
 INNER_ONE_SIDE = "0"
 INNER_ZERO_SIDE = "{vdd}"
 INNER_SET = ("macro", "reset")
