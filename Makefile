@@ -7,9 +7,11 @@ GENERATED = cells/sourdine_ctrl.sp cells/sourdine_ram.sp cells/array.sp benches/
 	benches/macro_stimulus.inc benches/power_stimulus.inc benches/reset_stimulus.inc \
 	benches/macro_background.ic benches/power_background.ic benches/reset_background.ic
 
-.PHONY: all netlists check-generated pytest signoff test macro clean
+.PHONY: all netlists layout layout-rules wire-caps check-generated pytest signoff signoff-array test macro clean
 
-all: netlists
+GDS = build/gds/array.gds
+
+all: netlists layout
 
 netlists:
 	$(PYTHON) cells/ctrl_netlist.py
@@ -17,6 +19,19 @@ netlists:
 	$(PYTHON) cells/array.py netlist
 	$(PYTHON) benches/stimulus.py
 	$(PYTHON) benches/background.py
+
+layout: $(GDS)
+
+$(GDS): layout/array.py
+	$(PYTHON) layout/array.py $@
+
+layout-rules: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
+
+# extracted line capacitance against the first cut's estimates
+wire-caps: $(GDS)
+	$(SIGNOFF) extract signoff/array.toml array
+	$(PYTHON) layout/wire_caps.py build/extracted/array.spice
 
 # the committed generated files must equal what their generators write now
 check-generated: netlists
@@ -30,7 +45,10 @@ signoff:
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
-test: check-generated pytest signoff
+signoff-array: $(GDS)
+	$(SIGNOFF) run -j $(JOBS) signoff/array.toml
+
+test: check-generated pytest layout-rules signoff-array signoff
 
 macro:
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
