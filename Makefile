@@ -7,7 +7,7 @@ GENERATED = cells/sourdine_ctrl.sp cells/sourdine_ram.sp cells/array.sp benches/
 	benches/macro_stimulus.inc benches/power_stimulus.inc benches/reset_stimulus.inc \
 	benches/macro_background.ic benches/power_background.ic benches/reset_background.ic
 
-.PHONY: all netlists layout layout-rules wire-caps check-generated pytest signoff signoff-array test macro clean
+.PHONY: all netlists layout layout-rules wire-caps pictures check-generated pytest signoff signoff-array test macro clean
 
 GDS = build/gds/array.gds
 
@@ -32,6 +32,10 @@ layout-rules: $(GDS)
 wire-caps: $(GDS)
 	$(SIGNOFF) extract signoff/array.toml array
 	$(PYTHON) layout/wire_caps.py build/extracted/array.spice
+
+# the bit cell and a corner of the array, for doc/layout.rst
+pictures: $(GDS)
+	$(PYTHON) layout/pictures.py $(GDS)
 
 # the committed generated files must equal what their generators write now
 check-generated: netlists
