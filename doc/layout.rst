@@ -102,12 +102,12 @@ capacitor on the line, to any net. The first cut estimated the wire for a 4.0 um
      - Largest neighbours in the extraction
    * - bl, blb
      - 6.53 (0.17 fF/um, 2.4 um a cell)
-     - 14.1
-     - vss and substrate 10.0 fF, vdd 1.8 fF, wordlines 1.4 fF
+     - 14.7
+     - vss and substrate 10.0 fF, wordlines 1.9 fF, vdd 1.8 fF
    * - wl
      - 12.80 (0.20 fF/um, 4.0 um a cell)
-     - 22.7 to 24.4
-     - wordlines of the next rows 5.3 fF, nodes a and ab 8.8 fF, nwl 2.9 fF
+     - 23.6 to 25.1
+     - nodes a and ab 8.8 fF, wordlines of the next rows 5.0 fF, bitlines 3.7 fF, nwl 2.9 fF
    * - nwl
      - 11.52 (0.18 fF/um, 4.0 um a cell)
      - 29.8
