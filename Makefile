@@ -8,9 +8,12 @@ GENERATED = cells/sourdine_ctrl.sp cells/sourdine_ram.sp cells/array.sp benches/
 	benches/macro_background.ic benches/power_background.ic benches/reset_background.ic \
 	benches/leakage_background.ic
 
-.PHONY: all setup netlists check-generated pytest signoff test macro crossings clean
+.PHONY: all setup netlists layout layout-rules wire-caps pictures check-generated pytest signoff \
+	signoff-array test macro crossings clean
 
-all: netlists
+GDS = build/gds/array.gds
+
+all: netlists layout
 
 # python packages of the measurement code, once per requirements change
 setup: build/setup.stamp
@@ -26,6 +29,23 @@ netlists:
 	$(PYTHON) benches/stimulus.py
 	$(PYTHON) benches/background.py
 
+layout: $(GDS)
+
+$(GDS): setup layout/array.py
+	$(PYTHON) layout/array.py $@
+
+layout-rules: setup $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
+
+# extracted line capacitance against the first cut's estimates
+wire-caps: $(GDS)
+	$(SIGNOFF) extract signoff/array.toml array
+	$(PYTHON) layout/wire_caps.py build/extracted/array.spice
+
+# the bit cell and a corner of the array, for doc/layout.rst
+pictures: $(GDS)
+	$(PYTHON) layout/pictures.py $(GDS)
+
 # the committed generated files must equal what their generators write now
 check-generated: netlists
 	git diff --exit-code -- $(GENERATED)
@@ -38,7 +58,10 @@ signoff: setup
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
-test: check-generated pytest signoff
+signoff-array: $(GDS)
+	$(SIGNOFF) run -j $(JOBS) signoff/array.toml
+
+test: check-generated pytest layout-rules signoff-array signoff
 
 macro: setup
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
