@@ -81,14 +81,16 @@ def parse_words(text):
     return words
 
 
-def ic_lines(prefix, words, high):
+def ic_lines(prefix, words, high, joint="."):
+    """.ic lines storing words; joint is the separator between a cell and its node: "." in the
+    schematic, "_" in the flat extraction of the drawn array (xr0c0/q becomes xr0c0_q)"""
     lines = []
     for r, word in enumerate(words):
         for c in range(BITS):
             cell = f"{prefix}.xr{r}c{c}" if prefix else f"xr{r}c{c}"
             bit = (word >> c) & 1
             q, qb = (high, "0") if bit else ("0", high)
-            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+            lines.append(f".ic v({cell}{joint}q)={q} v({cell}{joint}qb)={qb}")
     return lines
 
 

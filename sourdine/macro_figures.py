@@ -15,7 +15,8 @@ from sourdine.waveform import WaveformError, crossings, read_raw, read_table, va
 BITS = 16
 WORDS = 16
 SAMPLE_BEFORE_EDGE = 0.1e-9
-STORAGE_NODE = re.compile(r"xarray\.xr\d+c\d+\.(q|qb)$")
+# storage nodes of the extracted array (xarray.xr0c0_q)
+STORAGE_NODE = re.compile(r"xarray\.xr\d+c\d+_(q|qb)$")
 SUPPLY_METER = re.compile(r"i\(vmeter_(\w+)\)$")
 
 

@@ -101,13 +101,13 @@ def test_too_few_clock_edges_fail():
 
 
 def test_unset_nodes_counts_only_midrail_storage_nodes():
-    raw = {f"xram.xarray.xr{r}c{c}.{side}": np.array([VDD / 2, VDD if side == "q" else 0.0])
+    raw = {f"xram.xarray.xr{r}c{c}_{side}": np.array([VDD / 2, VDD if side == "q" else 0.0])
            for r in range(16) for c in range(16) for side in ("q", "qb")}
     assert unset_nodes(raw, VDD) == 0
-    raw["xram.xarray.xr3c4.q"] = np.array([0.0, 0.5])
-    raw["xram.xarray.xr3c4.a"] = np.array([0.0, 0.5])
+    raw["xram.xarray.xr3c4_q"] = np.array([0.0, 0.5])
+    raw["xram.xarray.xr3c4_a"] = np.array([0.0, 0.5])
     assert unset_nodes(raw, VDD) == 1
-    del raw["xram.xarray.xr0c0.qb"]
+    del raw["xram.xarray.xr0c0_qb"]
     with pytest.raises(WaveformError):
         unset_nodes(raw, VDD)
 
