@@ -2,22 +2,23 @@
 .include $ROOT/cells/sourdine_ram.sp
 .include $ROOT/benches/trim_code.inc
 
-* pin buffers and loads on the bench supply, the macro on its own
+* pin buffers and loads on the bench supply
 vbench vbench 0 {vdd}
-vdd vdd 0 {vdd}
 
-* one ammeter a block group
-vmeter_array vdd vdd_array 0
-vmeter_rows vdd vdd_rows 0
-vmeter_decoder vdd vdd_decoder 0
-vmeter_timing vdd vdd_timing 0
-vmeter_delay vdd vdd_delay 0
-vmeter_clock vdd vdd_clock 0
-vmeter_ctrl vdd vdd_ctrl 0
-vmeter_precharge vdd vdd_precharge 0
-vmeter_write vdd vdd_write 0
-vmeter_sense vdd vdd_sense 0
-vmeter_latch vdd vdd_latch 0
+* one supply a block group, the macro's current being their sum
+* a 0 V ammeter from a common vdd in each group's supply left the operating point at ss, -20 C
+* without a solution, so each group has a source of its own
+vsupply_array vdd_array 0 {vdd}
+vsupply_rows vdd_rows 0 {vdd}
+vsupply_decoder vdd_decoder 0 {vdd}
+vsupply_timing vdd_timing 0 {vdd}
+vsupply_delay vdd_delay 0 {vdd}
+vsupply_clock vdd_clock 0 {vdd}
+vsupply_ctrl vdd_ctrl 0 {vdd}
+vsupply_precharge vdd_precharge 0 {vdd}
+vsupply_write vdd_write 0 {vdd}
+vsupply_sense vdd_sense 0 {vdd}
+vsupply_latch vdd_latch 0 {vdd}
 
 xram clk rst_n ce we
 + addr0 addr1 addr2 addr3

@@ -3,7 +3,7 @@ sourdine-ram power bench, alternating reads and writes at 100 MHz
 .include $ROOT/benches/power_background.ic
 .include $ROOT/benches/macro_harness.inc
 
-.save i(vdd) i(vmeter_array) i(vmeter_rows) i(vmeter_decoder) i(vmeter_timing) i(vmeter_delay) i(vmeter_clock) i(vmeter_ctrl) i(vmeter_precharge) i(vmeter_write) i(vmeter_sense) i(vmeter_latch)
+.save i(vsupply_array) i(vsupply_rows) i(vsupply_decoder) i(vsupply_timing) i(vsupply_delay) i(vsupply_clock) i(vsupply_ctrl) i(vsupply_precharge) i(vsupply_write) i(vsupply_sense) i(vsupply_latch)
 
 .control
 set num_threads=1
@@ -18,6 +18,6 @@ resume
 
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xram.sae) i(vdd) i(vmeter_array) i(vmeter_rows) i(vmeter_decoder) i(vmeter_timing) i(vmeter_delay) i(vmeter_clock) i(vmeter_ctrl) i(vmeter_precharge) i(vmeter_write) i(vmeter_sense) i(vmeter_latch)
+wrdata waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xram.sae) i(vsupply_array) i(vsupply_rows) i(vsupply_decoder) i(vsupply_timing) i(vsupply_delay) i(vsupply_clock) i(vsupply_ctrl) i(vsupply_precharge) i(vsupply_write) i(vsupply_sense) i(vsupply_latch)
 .endc
 .end

@@ -1,11 +1,12 @@
-sourdine-ram reset bench, reset during a write to word 5
+sourdine-ram reset bench, reset during a write to word 5, then reads after a 1 us clock stop
 .include $ROOT/benches/reset_stimulus.inc
 .include $ROOT/benches/reset_background.ic
 .include $ROOT/benches/macro_harness.inc
 
 .control
 set num_threads=1
-tran 100p 65n
+* steps of up to 1 ns through the clock stop, where nothing switches
+tran 100p 1085n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xram.sae)

@@ -17,7 +17,7 @@ WORDS = 16
 SAMPLE_BEFORE_EDGE = 0.1e-9
 # storage nodes of the extracted array (xarray.xr0c0_q)
 STORAGE_NODE = re.compile(r"xarray\.xr\d+c\d+_(q|qb)$")
-SUPPLY_METER = re.compile(r"i\(vmeter_(\w+)\)$")
+GROUP_SUPPLY = re.compile(r"i\(vsupply_(\w+)\)$")
 
 
 @dataclass
@@ -25,6 +25,7 @@ class Pattern:
     background: dict = field(default_factory=dict)
     cycles: list = field(default_factory=list)
     expects: list = field(default_factory=list)
+    pauses: dict = field(default_factory=dict)
     end: float = 0.0
 
 
@@ -43,6 +44,8 @@ def load_pattern(path):
                     pattern.background[int(row[2])] = int(row[3], 16)
                 elif kind in ("read", "write", "idle"):
                     pattern.cycles.append((kind, int(row[2])))
+                elif kind == "pause":
+                    pattern.pauses[int(row[1])] = float(row[3]) * 1e-9
                 elif kind == "expect":
                     pattern.expects.append((int(row[1]), int(row[2]), int(row[3], 16)))
                 elif kind == "end_ns":
@@ -71,8 +74,9 @@ def clock_edges(table, pattern, vdd):
     return edges
 
 
-def read_figures(table, pattern, vdd, bits=BITS, bitlines=True):
-    """Read errors, access time (s) and smallest bitline differential at sense enable (V)."""
+def read_figures(table, pattern, vdd, bits=BITS, bitlines=True, cycles=None):
+    """Read errors, access time (s) and smallest bitline differential at sense enable (V), over
+    the expected reads of the given cycles (all of them by default)."""
     time = table["time"]
     edges = clock_edges(table, pattern, vdd)
     errors = 0
@@ -80,6 +84,8 @@ def read_figures(table, pattern, vdd, bits=BITS, bitlines=True):
     differential = []
     unsensed = 0
     for cycle, _, value in pattern.expects:
+        if cycles is not None and cycle not in cycles:
+            continue
         start = edges[cycle]
         end = edges[cycle + 1] if cycle + 1 < len(edges) else pattern.end
         sample = end - SAMPLE_BEFORE_EDGE
@@ -133,28 +139,29 @@ def cycle_window(table, pattern, vdd):
     return (time >= start) & (time <= stop), len(pattern.cycles)
 
 
-def average_power(table, pattern, vdd, supply="i(vdd)"):
-    """Mean power (W) drawn from the macro supply from the first clock edge over the cycles."""
-    time = table["time"]
-    window, _ = cycle_window(table, pattern, vdd)
-    current = -vector(table, supply)[window]
-    charge = np.trapezoid(current, time[window])
-    return vdd * charge / (time[window][-1] - time[window][0])
-
-
 def group_energies(table, pattern, vdd):
-    """Energy a cycle (J) drawn by each block group through its ammeter, by group name."""
+    """Energy a cycle (J) drawn from each block group's supply, by group name."""
     time = table["time"]
     window, cycles = cycle_window(table, pattern, vdd)
     energies = {}
     for name in table:
-        match = SUPPLY_METER.match(name)
+        match = GROUP_SUPPLY.match(name)
         if match:
-            charge = np.trapezoid(table[name][window], time[window])
+            # a source delivering current has a negative branch current
+            charge = np.trapezoid(-table[name][window], time[window])
             energies[match.group(1)] = vdd * charge / cycles
     if not energies:
-        raise WaveformError("no block-group ammeter in the waveforms")
+        raise WaveformError("no block-group supply in the waveforms")
     return energies
+
+
+def average_power(table, pattern, vdd):
+    """Mean power (W) of the macro, the sum of its group supplies, from the first clock edge
+    over the cycles."""
+    time = table["time"]
+    window, cycles = cycle_window(table, pattern, vdd)
+    duration = time[window][-1] - time[window][0]
+    return sum(group_energies(table, pattern, vdd).values()) * cycles / duration
 
 
 def main(argv=None):
@@ -172,10 +179,16 @@ def main(argv=None):
     pattern = load_pattern(arguments.pattern or Path("benches") / f"{bench}_pattern.csv")
     table = read_table(arguments.directory / "waves.txt")
     vdd = arguments.vdd
-    figures = read_figures(table, pattern, vdd, bitlines=bench == "macro")
     if bench == "reset":
-        print(f"corrupted_bits = {figures['read_errors']}")
+        # reads after the first clock stop count apart, as reads after a long idle
+        stop = min(pattern.pauses, default=len(pattern.cycles))
+        before = read_figures(table, pattern, vdd, bitlines=False, cycles=range(stop))
+        print(f"corrupted_bits = {before['read_errors']}")
+        if pattern.pauses:
+            after = read_figures(table, pattern, vdd, bitlines=False, cycles=range(stop, len(pattern.cycles)))
+            print(f"idle_read_errors = {after['read_errors']}")
         return 0
+    figures = read_figures(table, pattern, vdd, bitlines=bench == "macro")
     print(f"unset_nodes = {unset_nodes(read_raw(arguments.directory / 'first_edge.raw'), vdd)}")
     print(f"read_errors = {figures['read_errors']}")
     if bench == "power":

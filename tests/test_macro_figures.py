@@ -112,10 +112,11 @@ def test_unset_nodes_counts_only_midrail_storage_nodes():
         unset_nodes(raw, VDD)
 
 
-def test_average_power_of_a_known_current():
+def test_average_power_of_known_currents():
     table, pattern = synthetic([0, 0, 0])
-    table["i(vdd)"] = np.full_like(table["time"], -100e-6)
-    assert average_power(table, pattern, VDD) == pytest.approx(120e-6, rel=1e-3)
+    table["i(vsupply_array)"] = np.full_like(table["time"], -100e-6)
+    table["i(vsupply_rows)"] = np.full_like(table["time"], -50e-6)
+    assert average_power(table, pattern, VDD) == pytest.approx(180e-6, rel=1e-3)
 
 
 def test_reads_without_bitlines_need_no_bitline_vectors():
@@ -131,12 +132,12 @@ def test_reads_without_bitlines_need_no_bitline_vectors():
 def test_group_energies_of_known_currents():
     table, pattern = synthetic([0, 0, 0])
     time = table["time"]
-    table["i(vmeter_ctrl)"] = np.full_like(time, 50e-6)
+    table["i(vsupply_ctrl)"] = np.full_like(time, -50e-6)
     # a 200 uA, 1 ns pulse in each cycle, and one before the first edge that must not count
     pulses = sum(ramp(time, 6e-9 + cycle * 10e-9, 0, 200e-6, width=1e-12)
                  - ramp(time, 7e-9 + cycle * 10e-9, 0, 200e-6, width=1e-12) for cycle in range(3))
-    table["i(vmeter_latch)"] = pulses
-    table["i(vmeter_timing)"] = ramp(time, 1e-9, 0, 300e-6, width=1e-12) - ramp(time, 3e-9, 0, 300e-6, width=1e-12)
+    table["i(vsupply_latch)"] = -pulses
+    table["i(vsupply_timing)"] = ramp(time, 3e-9, 0, 300e-6, width=1e-12) - ramp(time, 1e-9, 0, 300e-6, width=1e-12)
     energies = group_energies(table, pattern, VDD)
     assert sorted(energies) == ["ctrl", "latch", "timing"]
     assert energies["ctrl"] == pytest.approx(0.6e-12, rel=1e-3)
@@ -147,19 +148,21 @@ def test_group_energies_of_known_currents():
 def test_group_energies_add_up_to_the_supply_power():
     table, pattern = synthetic([0, 0])
     time = table["time"]
-    table["i(vmeter_array)"] = np.full_like(time, 10e-6)
-    table["i(vmeter_rows)"] = np.full_like(time, 30e-6)
-    table["i(vdd)"] = -(table["i(vmeter_array)"] + table["i(vmeter_rows)"])
+    table["i(vsupply_array)"] = np.full_like(time, -10e-6)
+    table["i(vsupply_rows)"] = np.full_like(time, -30e-6)
     energies = group_energies(table, pattern, VDD)
     assert energies["rows"] == pytest.approx(3 * energies["array"], rel=1e-6)
+    assert energies["array"] == pytest.approx(10e-6 * VDD * 10e-9, rel=1e-3)
     assert sum(energies.values()) / 10e-9 == pytest.approx(average_power(table, pattern, VDD), rel=1e-3)
 
 
 def test_group_energies_need_an_ammeter():
     table, pattern = synthetic([0, 0])
     table["i(vdd)"] = np.full_like(table["time"], -100e-6)
-    with pytest.raises(WaveformError, match="ammeter"):
+    with pytest.raises(WaveformError, match="supply"):
         group_energies(table, pattern, VDD)
+    with pytest.raises(WaveformError, match="supply"):
+        average_power(table, pattern, VDD)
 
 
 def test_table_without_header_takes_given_names(tmp_path):
@@ -203,3 +206,44 @@ def test_raw_reader_reads_named_vectors(tmp_path):
 def test_main_fails_without_waveforms(tmp_path, capsys):
     with pytest.raises(WaveformError):
         main(["--directory", str(tmp_path), "--vdd", "1.2", "--pattern", "benches/macro_pattern.csv"])
+
+
+def test_errors_counted_only_in_the_chosen_cycles():
+    table, pattern = synthetic([0b01, 0b10, 0b01])
+    pattern.expects[2] = (2, 0, 0b10)
+    assert read_figures(table, pattern, VDD, bits=2, cycles=range(2))["read_errors"] == 0
+    assert read_figures(table, pattern, VDD, bits=2, cycles=range(2, 3))["read_errors"] == 2
+    pattern.expects[0] = (0, 0, 0b10)
+    assert read_figures(table, pattern, VDD, bits=2, cycles=range(2))["read_errors"] == 2
+
+
+def test_pause_rows_are_read_and_bad_ones_fail(tmp_path):
+    pattern_file = tmp_path / "reset_pattern.csv"
+    pattern_file.write_text("kind,cycle,word,value\nread,0,0,\nread,1,0,\npause,1,,1000.000\n"
+                            "expect,0,0,0x0001\nend_ns,,,1025.0\n")
+    assert load_pattern(pattern_file).pauses == {1: pytest.approx(1e-6)}
+    pattern_file.write_text("kind,cycle,word,value\nread,0,0,\npause,x,,1000\nend_ns,,,25.0\n")
+    with pytest.raises(WaveformError):
+        load_pattern(pattern_file)
+
+
+def test_reset_reads_after_the_stop_count_apart(tmp_path, capsys):
+    table, _ = synthetic([0b01, 0b10, 0b01], bits=16)
+    lines = [" ".join(["time"] + [name for name in table if name != "time"])]
+    for index in range(0, len(table["time"]), 10):
+        lines.append(" ".join(f"{table[name][index]:.6e}" for name in ["time"] + [n for n in table if n != "time"]))
+    (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
+    pattern_file = tmp_path / "reset_pattern.csv"
+    pattern_file.write_text("kind,cycle,word,value\nread,0,0,\nread,1,0,\nread,2,0,\npause,2,,0\n"
+                            "expect,0,0,0x0001\nexpect,1,0,0x0001\nexpect,2,0,0x0001\n"
+                            f"end_ns,,,{table['time'][-1] * 1e9:.3f}\n")
+    main(["--reset", "--directory", str(tmp_path), "--vdd", str(VDD), "--pattern", str(pattern_file)])
+    out = capsys.readouterr().out
+    assert "corrupted_bits = 2" in out
+    assert "idle_read_errors = 0" in out
+    pattern_file.write_text(pattern_file.read_text().replace("expect,2,0,0x0001", "expect,2,0,0x0002")
+                            .replace("expect,1,0,0x0001", "expect,1,0,0x0002"))
+    main(["--reset", "--directory", str(tmp_path), "--vdd", str(VDD), "--pattern", str(pattern_file)])
+    out = capsys.readouterr().out
+    assert "corrupted_bits = 0" in out
+    assert "idle_read_errors = 2" in out
