@@ -127,3 +127,205 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
      - The trim command is to print the difference between the committed code and the larger of
        the two trim results, held to zero by a row of its own.
      - Trim bench (not built yet).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and as waveforms of the macro bench at ss, 1.08 V, -20 C,
+code 1, and against a clean-clone CI run. Rows a to g are its findings, and rows r1 to r5 come
+from one reviewer who worked the revised access sequence through before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - a
+     - The access was serial: the wordline enable rose 1.32 ns after the clk pin though the
+       address settled at 0.54 ns, and WL, NWL to ground and the kick followed one another, so
+       one more code step or the extracted bitline load reached 4.0 ns at ss.
+     - serious
+     - Access latch set from the clock edge, a replica of the address path gating the last
+       wordline-enable stage, the boost two stages after the wordline enable.
+     - ``access_time`` at every corner and both temperatures on the extracted array.
+   * - b
+     - The wordline stayed up 2.9 ns after the sense decision, so every read recharged sixteen
+       nearly full bitlines.
+     - serious
+     - An end signal drops the wordline enable 0.73 ns after sense enable at ss.
+     - ``macro`` and ``power`` benches.
+   * - c
+     - The power bench gave 0.385 mW at tt against 0.3 mW.
+     - serious
+     - One supply a block group in every macro bench, the energy of each printed by the power
+       bench, and the largest groups cut (``doc/failures.rst`` keeps each attempt).
+     - ``read_write_power`` and the ``energy_<group>_pj`` figures of the power bench.
+   * - d
+     - The first read after reset was the worst read at every corner, because the node between
+       the access and decoupling devices of an idle row floats and keeps the row's history.
+     - moderate
+     - The macro and reset benches start every read row from the worst state of that node by
+       ``.ic`` (the side holding 1 at 0 V, the side holding 0 at vdd), and the reset bench reads
+       both polarities after a 1 us clock stop.
+     - ``bl_diff_at_sae`` and ``access_time``; row ``long_idle_read`` of the reset bench.
+   * - e
+     - The kick's depth grows with the supply and the MIM corner, leaving no room between the
+       oxide row (1.640 V at ss, 1.32 V) and the read-current row (3.29 uA with the MIM low).
+     - serious
+     - Kick depth made less dependent on supply and capacitor corner.
+     - ``nwl`` bench at every corner and at the crossings (``doc/crossings.rst``).
+   * - f
+     - CI took 38.6 minutes and 255 CPU minutes, and one ss macro transient 12.2 CPU minutes.
+     - serious
+     - Cost measured per transient; the CI prints its CPU minutes.
+     - CPU minutes printed by ``.ci/run``; rows ``macro_cpu`` and ``ci_time`` of the pending
+       list while over budget.
+   * - g
+     - Three decks repeated one harness, two waveform readers existed, 512 generated ``.ic``
+       lines sat in a hand-written deck, and CI stopped on a missing tool that apt serves.
+     - minor
+     - One harness include, one reader, the ``.ic`` lines generated into an include that
+       ``make check-generated`` compares, and ``.ci/run`` installing what apt serves.
+     - ``make check-generated``; ``.ci/run`` on a clean clone.
+   * - r1
+     - Cutting the wordline short saves at most 0.35 pJ a cycle at tt, so the power stays near
+       0.36 mW.
+     - serious
+     - The supply split by block group to find the rest.
+     - ``read_write_power`` and the energy split.
+   * - r2
+     - Raising WL and lowering NWL together opens the decoupling device before the access device
+       conducts, which charges a low inner node from the stored 1 and costs read current.
+     - serious
+     - A short WL lead: NWL is pulled down once WL is up, and the worst inner-node state is set
+       by ``.ic``.
+     - ``nwl_read_current``; ``bl_diff_at_sae`` from the worst state.
+   * - r3
+     - A replica start gains 0.3 to 0.4 ns, not 0.8 ns.
+     - moderate
+     - Access latch set from the clock edge, the replica gating only the last stage.
+     - ``access_time`` at the production code.
+   * - r4
+     - With code steps of about 50 mV, the trimmed code stays under 100 mV unless code 0 itself
+       carries 50 mV.
+     - moderate
+     - Code 0 carries at least 50 mV from the worst inner-node state, or a step of 0.85 ns.
+     - ``bl_diff_at_sae`` at the production code; the trim bench (not built yet).
+   * - r5
+     - With NWL at ground sooner, a late global boost still sets the kick.
+     - minor
+     - The boost two stages after the wordline enable, the per-row gate on NWL at ground kept.
+     - nwl and macro timelines at ss.
+
+Review of the reworked sequence
+-------------------------------
+
+The sequence as built was given to one reviewer with only the specification, the architecture
+and the changed netlists (timing, wordline driver and the generated top). The reviewer could not
+read the other blocks, so the bit cell, decoder, interface flops and columns of those runs were
+stand-ins built to the architecture, and its figures are orders of magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - v1
+     - The differential reported with the change (99.6 mV at ss, -20 C, code 1) is under the
+       100 mV row, and one 0.85 ns step gives about 88 mV in the reviewer's runs.
+     - breaks
+     - More differential before sense enable at the production code.
+     - ``bl_diff_at_sae`` at every corner on the extracted array.
+   * - v2
+     - The replica output rises 6 to 44 ps before the idle signal from the registered rd and wr
+       falls, at every corner run. With 17 to 50 fF more on rd and wr the wordline enable fires on
+       a ce-low cycle or the access after an idle cycle is dropped.
+     - margin (breaks with extracted rd and wr wires)
+     - Not repaired. The idle clear should come from a later replica tap or from a flop.
+     - Pending row ``replica_race``. A macro pattern with ce-low cycles between accesses is not
+       run yet.
+   * - v3
+     - ``ready`` glitches to 0.03 to 0.26 V on a ce-low cycle after a read.
+     - margin
+     - As v2.
+     - As v2.
+   * - v4
+     - The replica's line is a fixed 5 fF, and wl_en reaches the row gates 0.14 ns after the
+       predecode line settles at ss against the slow budget.
+     - margin
+     - None yet. The periphery is not drawn, so no extracted predecode wire exists to track.
+     - Unselected-row peaks are not measured yet.
+   * - v5
+     - The write drivers release 45 ps before precharge turns on at ff, -20 C, 1.32 V.
+     - fine (thin)
+     - None.
+     - ``macro`` bench at ff.
+   * - v6
+     - A read after an idle cycle starts about 0.1 ns later, which the macro pattern (no idle
+       cycle before a read) does not time.
+     - margin
+     - None yet.
+     - The reset bench reads after an idle cycle and after a clock stop, and counts errors; its
+       access time is not printed.
+   * - v7
+     - If the delay line passed a falling start with its full delay, codes 4 to 7 would drop the
+       next access at ss.
+     - breaks if so
+     - Every stage of the delay line is gated by its start, so all taps fall within two gate
+       delays of the start, which the reviewer names as removing the case.
+     - One macro run at code 7 at ss before the rework (no error). Not rerun with the reworked
+       sequence.
+   * - v8
+     - The output latch closes 0.55 ns and the wordline enable falls 0.76 ns after sense enable
+       at ss.
+     - fine
+     - None.
+     - ``macro`` bench.
+   * - v9
+     - The worst inner-node start costs about 18 mV of differential at ss, and WL rising lifts
+       floating inner nodes up to 0.45 V above the well before NWL falls.
+     - fine
+     - None.
+     - ``bl_diff_at_sae`` from the ``.ic`` worst state.
+   * - v10
+     - NWL always returns before WL falls, and writes flip at every corner run.
+     - fine
+     - None.
+     - ``macro`` bench at ff, -20 C.
+   * - v11
+     - A full-row flipping write at 1.32 V with the MIM high takes NWL to -0.338 V on the
+       stand-in cell, so the NWL pull-up, the WL keeper and the NWL detector see 1.648 to
+       1.658 V.
+     - breaks on the stand-in cell
+     - See row e.
+     - ``nwl`` bench, row ``nwl_oxide``, with all-ones and all-zeros rows.
+   * - v12
+     - Precharge returns on a fixed delay after the wordline enable, not on the wordlines, and
+       with three times the NWL load it starts before NWL has returned.
+     - margin
+     - None yet.
+     - ``macro`` bench on the extracted array (errors only).
+   * - v13
+     - With NWL and bitline loads two to three times the estimates, the kick and the slew fall
+       so that 100 mV needs about three more codes.
+     - breaks at three times the estimates
+     - The extraction gives 1.9 to 2.6 times the first estimates (wiring only), and the benches run on
+       it.
+     - ``nwl`` bench with extracted loads; macro bench on the extracted array.
+   * - v14
+     - A clock edge with ce low turns precharge off for about 0.86 ns, so idle cycles cost energy.
+     - fine
+     - None.
+     - None, no row covers idle power.
+
+Not looked at by the reviewer: the sense amplifier and output latch, the delay line, mismatch,
+power and leakage, a reset in the middle of an access, a read after a write to another row, and
+any layout or extraction.

@@ -102,6 +102,27 @@ Read access missed 4.0 ns at ss.
    because they ignore an amplifier whose outputs are both high, and the start delay has two
    pairs.
 
+The access was serial.
+   At ss, -20 C, code 1 the wordline enable rose 1.32 ns after the clk pin, although the address
+   register had settled at 0.54 ns, and NWL was pulled down only after WL was up. The access
+   latch is now set by a pulse from the clock edge, and a replica of the address path gates only
+   the last wordline-enable stage.
+
+The access latch did not hold.
+   Set by a short pulse from the clock edge, the latch let go before the wordline enable was
+   up at ss. The pulse now sets a latch that only reset, the end of the access or an idle cycle
+   clears.
+
+The wordline stayed up after the sense decision.
+   WL fell only after NWL had returned, 2.9 ns after sense enable at ss, so the read bitline fell
+   from 1.01 V to 0.53 V at ss and nearly to ground at tt. An end signal now drops the wordline
+   enable 0.73 ns after sense enable, and the row's WL pull-down is twice as wide.
+
+The differential at sense enable fell to 99.6 mV.
+   With the faster sequence the schematic macro bench at ss, -20 C, code 1 read without error
+   in 3.49 ns but sensed 99.62 mV, under the 100 mV row, because the delay line still takes about
+   1.7 ns at code 1 and the kick starts later relative to it.
+
 Sense-enable delay line
 -----------------------
 
@@ -133,9 +154,47 @@ The power bench ended before its last cycle.
    The transient stopped at the last source edge, before the sixteenth cycle had ended at the
    pin, and the figure script refused the short record. The transient runs 1 ns longer.
 
+A 0 V ammeter a block group broke the operating point.
+   Eleven 0 V sources in series from one vdd source, one a block group, left the macro's
+   operating point at ss, -20 C without a solution (dynamic and true gmin stepping and source
+   stepping failed) on both the schematic and the extracted array, while the same deck without
+   them converged. Each group now has its own vdd source, and the macro's power is their sum.
+
+The extracted array could not be given its initial state.
+   With the array's layout named, the macro bench stopped with ".ic syntax error", because the
+   flat extraction names a storage node xr0c0_q while the .ic lines named xarray.xr0c0.q two
+   levels down, which signoff renames only one level deep. The generated .ic lines of the macro
+   benches carry the extracted names.
+
 Supply power is over its limit.
    The power bench gives 0.368 mW at tt with an ``sg13g2_buf_8`` clock buffer and 0.385 mW after
    the clock buffer was reduced to ``sg13g2_buf_4`` and the output latches were opened with the
    sense start, against 0.3 mW. The supply current in 0.25 ns bins puts about 0.35 pJ on each
    clock edge, 0.9 pJ on a write's bitlines and precharge and 1.1 pJ on a read's sensing and
    outputs. The row stays open.
+
+   A supply split into block groups at tt, schematic, put the timing block first (0.85 pJ a
+   cycle), then the interface registers (0.70 pJ), precharge (0.62 pJ) and the row drivers
+   (0.54 pJ). Clock-gating the write-data register with the kit's clock gate brought the
+   registers to 0.61 pJ and the clock buffer from 0.18 to 0.10 pJ, and the power bench to
+   0.368 mW (0.3677 mW), still over 0.3 mW.
+
+The macro transient costs twice its budget.
+   A macro transient at ss takes about 11 CPU minutes against 6. A profile of the run put 94% of
+   the time in device evaluation (about 5,500 PSP devices and 19,483 equations, about 40 ms a
+   Newton iteration). Saving fewer vectors and a 1 ns step limit saved nothing.
+
+Layout
+------
+
+Metal1 pads under the contacts broke M1.d.
+   The first cell drew a minimum square of Metal1 on each contact, under the 0.09 um2 minimum
+   area. The pads are drawn as short wires.
+
+The array did not extract without its cell.
+   signoff extract needed the bit cell listed as a cell of the configuration, although it is
+   drawn only inside the array. It is listed with an empty layout.
+
+Ideal capacitors failed LVS.
+   The schematic array carried ideal wire capacitors, which the layout has no device for. They
+   were removed once the array was drawn, because the extraction gives the wiring.
