@@ -61,7 +61,7 @@ signoff: setup
 signoff-array: $(GDS)
 	$(SIGNOFF) run -j $(JOBS) signoff/array.toml
 
-test: check-generated pytest layout-rules signoff-array signoff
+test: check-generated pytest layout-rules wire-caps signoff-array signoff
 
 macro: setup
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt

@@ -184,6 +184,10 @@ The macro transient costs twice its budget.
    the time in device evaluation (about 5,500 PSP devices and 19,483 equations, about 40 ms a
    Newton iteration). Saving fewer vectors and a 1 ns step limit saved nothing.
 
+   On the extracted array one macro transient at ss, 85 C took 788 CPU seconds with gear
+   integration and 615 with trapezoidal integration, but the trapezoidal run moved the figures
+   (access 3.517 against 3.457 ns, differential 112.3 against 119.5 mV), so the benches keep gear.
+
 Layout
 ------
 
