@@ -7,19 +7,25 @@ nwl bootstrap: one row written and read
 vdd vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* address 0, write access at 1 ns, read access at 6 ns
+* address 0: the row is written with 0s at 1 ns and read at 6 ns, then written with 1s at 11 ns
+* and read at 16 ns
 va a_in 0 0
-vwl_en wl_en_in 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd} 9n {vdd} 9.05n 0)
-vboost boost_in 0 pwl(0 0 {1n+gap} 0 {1.05n+gap} {vdd} 4n {vdd} 4.05n 0 {6n+gap} 0 {6.05n+gap} {vdd} 9n {vdd} 9.05n 0)
+vwl_en wl_en_in 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd} 9n {vdd} 9.05n 0
++ 11n 0 11.05n {vdd} 14n {vdd} 14.05n 0 16n 0 16.05n {vdd} 19n {vdd} 19.05n 0)
+vboost boost_in 0 pwl(0 0 {1n+gap} 0 {1.05n+gap} {vdd} 4n {vdd} 4.05n 0 {6n+gap} 0 {6.05n+gap} {vdd} 9n {vdd} 9.05n 0
++ {11n+gap} 0 {11.05n+gap} {vdd} 14n {vdd} 14.05n 0 {16n+gap} 0 {16.05n+gap} {vdd} 19n {vdd} 19.05n 0)
 vwd_en wd_en_in 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)
-vpch pch_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 4.6n {vdd} 4.65n 0 5.8n 0 5.85n {vdd} 9.6n {vdd} 9.65n 0)
-vpch_held pch_held_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 4.6n {vdd} 4.65n 0)
+vwdb_en wdb_en_in 0 pwl(0 0 11n 0 11.05n {vdd} 14n {vdd} 14.05n 0)
+vpch pch_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 4.6n {vdd} 4.65n 0 5.8n 0 5.85n {vdd} 9.6n {vdd} 9.65n 0
++ 10.8n 0 10.85n {vdd} 14.6n {vdd} 14.65n 0 15.8n 0 15.85n {vdd} 19.6n {vdd} 19.65n 0)
+vpch_held pch_held_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 4.6n {vdd} 4.65n 0 10.8n 0 10.85n {vdd} 14.6n {vdd} 14.65n 0)
 
 * bench drivers
 xbuf_a a a_in vdd_bench 0 sg13g2_buf_2
 xbuf_wl_en wl_en wl_en_in vdd_bench 0 sg13g2_buf_2
 xbuf_boost boost boost_in vdd_bench 0 sg13g2_buf_2
 xbuf_wd_en wd_en wd_en_in vdd_bench 0 sg13g2_buf_2
+xbuf_wdb_en wdb_en wdb_en_in vdd_bench 0 sg13g2_buf_2
 xbuf_pch pch_n pch_in vdd_bench 0 sg13g2_buf_2
 xbuf_pch_held pch_held_n pch_held_in vdd_bench 0 sg13g2_buf_2
 
@@ -27,15 +33,15 @@ xbuf_pch_held pch_held_n pch_held_in vdd_bench 0 sg13g2_buf_2
 xdecoder a a a a wl_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 decoder
 xdriver sel0 boost wl nwl vdd 0 wordline_driver
 
-* row wire, estimated
-cwl wl 0 8f
-cnwl nwl 0 8f
+* row wire from the extracted array (make wire-caps on the drawn array), lumped to ground
+cwl wl 0 24f
+cnwl nwl 0 30f
 
-* unselected rows, with lumped row loads
+* unselected rows, with lumped row loads: 32 cell gates and the extracted wire of the same run
 .subckt idle_row sel boost vdd vss
 xdriver sel boost wl nwl vdd vss wordline_driver
-cwl wl vss 65f
-cnwl nwl vss 55f
+cwl wl vss 76f
+cnwl nwl vss 73f
 .ends idle_row
 xrow1 sel1 boost vdd 0 idle_row
 xrow2 sel2 boost vdd 0 idle_row
@@ -53,35 +59,38 @@ xrow13 sel13 boost vdd 0 idle_row
 xrow14 sel14 boost vdd 0 idle_row
 xrow15 sel15 boost vdd 0 idle_row
 
-* bitline pair with its load, precharge and write pull-down on bl
-.subckt bitline_pair bl blb pch_n wd_en vdd vss
-cbl bl vss 30f
-cblb blb vss 30f
+* bitline pair with its load, precharge and write pull-downs
+* 38 fF: 16 cells and the column devices, and 14.7 fF of extracted wire
+.subckt bitline_pair bl blb pch_n wd_en wdb_en vdd vss
+cbl bl vss 38f
+cblb blb vss 38f
 xpbl bl pch_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpblb blb pch_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnbl bl wd_en vss vss sg13_lv_nmos w=2u l=0.13u
+xnblb blb wdb_en vss vss sg13_lv_nmos w=2u l=0.13u
 .ends bitline_pair
 
-* column 0 stays precharged through the read, and its cell draws through an ammeter
-xcolumn0 bl0 blb0 pch_held_n wd_en vdd 0 bitline_pair
+* column 0 stays precharged through both reads, and its cell draws through ammeters
+xcolumn0 bl0 blb0 pch_held_n wd_en wdb_en vdd 0 bitline_pair
 vread bl0 bl0_cell 0
-xcell0 bl0_cell blb0 wl nwl vdd 0 bitcell
+vreadb blb0 blb0_cell 0
+xcell0 bl0_cell blb0_cell wl nwl vdd 0 bitcell
 
-xcolumn1 bl1 blb1 pch_n wd_en vdd 0 bitline_pair
-xcolumn2 bl2 blb2 pch_n wd_en vdd 0 bitline_pair
-xcolumn3 bl3 blb3 pch_n wd_en vdd 0 bitline_pair
-xcolumn4 bl4 blb4 pch_n wd_en vdd 0 bitline_pair
-xcolumn5 bl5 blb5 pch_n wd_en vdd 0 bitline_pair
-xcolumn6 bl6 blb6 pch_n wd_en vdd 0 bitline_pair
-xcolumn7 bl7 blb7 pch_n wd_en vdd 0 bitline_pair
-xcolumn8 bl8 blb8 pch_n wd_en vdd 0 bitline_pair
-xcolumn9 bl9 blb9 pch_n wd_en vdd 0 bitline_pair
-xcolumn10 bl10 blb10 pch_n wd_en vdd 0 bitline_pair
-xcolumn11 bl11 blb11 pch_n wd_en vdd 0 bitline_pair
-xcolumn12 bl12 blb12 pch_n wd_en vdd 0 bitline_pair
-xcolumn13 bl13 blb13 pch_n wd_en vdd 0 bitline_pair
-xcolumn14 bl14 blb14 pch_n wd_en vdd 0 bitline_pair
-xcolumn15 bl15 blb15 pch_n wd_en vdd 0 bitline_pair
+xcolumn1 bl1 blb1 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn2 bl2 blb2 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn3 bl3 blb3 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn4 bl4 blb4 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn5 bl5 blb5 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn6 bl6 blb6 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn7 bl7 blb7 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn8 bl8 blb8 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn9 bl9 blb9 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn10 bl10 blb10 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn11 bl11 blb11 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn12 bl12 blb12 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn13 bl13 blb13 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn14 bl14 blb14 pch_n wd_en wdb_en vdd 0 bitline_pair
+xcolumn15 bl15 blb15 pch_n wd_en wdb_en vdd 0 bitline_pair
 xcell1 bl1 blb1 wl nwl vdd 0 bitcell
 xcell2 bl2 blb2 wl nwl vdd 0 bitcell
 xcell3 bl3 blb3 wl nwl vdd 0 bitcell
@@ -98,7 +107,7 @@ xcell13 bl13 blb13 wl nwl vdd 0 bitcell
 xcell14 bl14 blb14 wl nwl vdd 0 bitcell
 xcell15 bl15 blb15 wl nwl vdd 0 bitcell
 
-* every cell starts storing 1, and the write flips the whole row
+* every cell starts storing 1, and each write flips the whole row
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0 v(xcell1.q)={vdd} v(xcell1.qb)=0
 .ic v(xcell2.q)={vdd} v(xcell2.qb)=0 v(xcell3.q)={vdd} v(xcell3.qb)=0
 .ic v(xcell4.q)={vdd} v(xcell4.qb)=0 v(xcell5.q)={vdd} v(xcell5.qb)=0
@@ -110,14 +119,18 @@ xcell15 bl15 blb15 wl nwl vdd 0 bitcell
 
 .control
 set num_threads=1
-save v(nwl) v(vdd) v(xdriver.kick) v(xdriver.pull_up_n) i(vread)
+save v(nwl) v(vdd) v(xdriver.pull_up_n) i(vread) i(vreadb)
 + v(xcell0.q) v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q)
 + v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q)
 + v(xcell0.qb) v(xcell1.qb) v(xcell2.qb) v(xcell3.qb) v(xcell4.qb) v(xcell5.qb) v(xcell6.qb) v(xcell7.qb)
 + v(xcell8.qb) v(xcell9.qb) v(xcell10.qb) v(xcell11.qb) v(xcell12.qb) v(xcell13.qb) v(xcell14.qb) v(xcell15.qb)
-tran 2p 10.5n
+tran 5p 20.5n
 
-meas tran nwl_min_v min v(nwl)
+* each figure is the worse of the row read holding 0s (first half) and holding 1s (second half)
+meas tran nwl_min_zeros min v(nwl) from=0 to=10n
+meas tran nwl_min_ones min v(nwl) from=10n to=20.5n
+let nwl_min_v = (nwl_min_zeros + nwl_min_ones + abs(nwl_min_zeros - nwl_min_ones)) / 2
+echo "nwl_min_v = $&nwl_min_v"
 
 * gate oxide on the nwl-gated pmos devices (gate to well at vdd, or to a storage node) and on the nwl pull-up (gate to drain)
 let oxide = v(vdd) - v(nwl)
@@ -125,14 +138,20 @@ foreach node xdriver.pull_up_n xcell0.q xcell1.q xcell2.q xcell3.q xcell4.q xcel
   let across = v($node) - v(nwl)
   let oxide = (oxide + across + abs(oxide - across)) / 2
 end
-meas tran oxide_max_v max oxide
+meas tran oxide_zeros max oxide from=0 to=10n
+meas tran oxide_ones max oxide from=10n to=20.5n
+let oxide_max_v = (oxide_zeros + oxide_ones + abs(oxide_zeros - oxide_ones)) / 2
+echo "oxide_max_v = $&oxide_max_v"
 
-* read current of cell 0 over 1 ns from the read kick
-let half = v(vdd)[0] / 2
-meas tran read_kick when v(xdriver.kick)=$&half fall=1 td=6n
-let read_end = read_kick + 1n
-meas tran read_current avg i(vread) from=$&read_kick to=$&read_end
-let read_current_ua = read_current * 1e6
+* read current of cell 0 over 1 ns from each read kick, from bl0 with 0 stored and from blb0 with 1
+* the kick is timed on nwl, because the plate dips when nwl is pulled down and can cross vdd/2 early
+meas tran kick_zeros when v(nwl)=-0.1 fall=1 td=6n
+let end_zeros = kick_zeros + 1n
+meas tran current_zeros avg i(vread) from=$&kick_zeros to=$&end_zeros
+meas tran kick_ones when v(nwl)=-0.1 fall=1 td=16n
+let end_ones = kick_ones + 1n
+meas tran current_ones avg i(vreadb) from=$&kick_ones to=$&end_ones
+let read_current_ua = 1e6 * (current_zeros + current_ones - abs(current_zeros - current_ones)) / 2
 echo "read_current_ua = $&read_current_ua"
 .endc
 

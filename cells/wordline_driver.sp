@@ -48,15 +48,17 @@ xpkn1 kick_mid release_n vdd vdd sg13_lv_pmos w=3u l=0.13u ; two in series
 xpkn2 kick_n pull_down kick_mid vdd sg13_lv_pmos w=3u l=0.13u
 xnkn1 kick_n release_n vss vss sg13_lv_nmos w=0.8u l=0.13u ; plate back up soon after the boost falls
 xnkn2 kick_n pull_down vss vss sg13_lv_nmos w=0.8u l=0.13u
-xpkick1 kick kick_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; holds the plate while nwl is pulled down
+xpkick1 kick kick_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; restores the plate after nwl falls, so the read kicks from vdd
 xpkick2 kick sel vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xnkick1 kick kick_n kick_low vss sg13_lv_nmos w=4u l=0.13u ; plate edge of about 60 ps
 xnkick2 kick_low sel vss vss sg13_lv_nmos w=4u l=0.13u
 
 * kick and hold capacitors
 * the bottom plates go on the driven nodes, so that their parasitics load the drivers and not nwl
-xckick nwl kick cap_cmim w=4.2u l=4.2u ; ratio set by the oxide at 1.32 V, wcs, late boost
-xchold nwl vss cap_cmim w=5.2u l=5.2u ; halves the coupling from the cells onto the floating nwl
+* the depth still scales with vdd: the kick is set between the read current at ss, 1.08 V, cap bcs
+* and the oxide at ss, 1.32 V, cap wcs, and the hold capacitor keeps most of nwl on MIM
+xckick nwl kick cap_cmim w=5.6u l=5.6u
+xchold nwl vss cap_cmim w=7.4u l=7.4u ; also divides the coupling from the cells onto the floating nwl
 
 * nwl pull-up enable, not selected and kick plate high
 xppu1 pull_up_n kick vdd vdd sg13_lv_pmos w=0.4u l=0.13u
