@@ -1,0 +1,142 @@
+Crossings
+=========
+
+The sign-off corners move the devices, the MIM capacitor, the supply and the temperature together.
+The crossings in ``benches/crossings.toml`` pair them in the other directions that the
+specification's ranges allow, for the block benches. They are run by ``make crossings`` and are not
+part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - MIM and resistors
+     - vdd (V)
+     - Temperature (C)
+   * - ff_hot_low
+     - ff
+     - bcs (low)
+     - 1.08
+     - 85
+   * - ff_cold_high
+     - ff
+     - bcs (low)
+     - 1.32
+     - -20
+   * - ff_cap_high
+     - ff
+     - wcs (high)
+     - 1.32
+     - -20
+   * - ss_cap_low
+     - ss
+     - bcs (low)
+     - 1.08
+     - -20
+
+A row with ``at`` sweeps vdd and temperature at every corner, so the supply and temperature of a
+crossing apply only to benches whose rows carry no sweep. The NWL rows sweep both, so for the
+``nwl`` bench a crossing stands for its devices and capacitor corner at all four points, and
+ff_hot_low and ff_cold_high give the same runs.
+
+NWL bootstrap
+-------------
+
+Run::
+
+   signoff sim -j 2 --samples 0 benches/crossings.toml nwl \
+       --corner ff_hot_low,ff_cold_high,ff_cap_high,ss_cap_low
+
+The wordline driver, decoder and cells are schematic. The row and bitline loads in the bench are
+the extracted wire capacitances of the drawn array, lumped. Each figure is the worse of the row
+read holding 0s and holding 1s. The rows are: oxide at most 1.65 V, NWL at most -0.2 V and read
+current at least 3.5 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices, MIM
+     - vdd (V)
+     - Temperature (C)
+     - Oxide (V)
+     - Lowest NWL (V)
+     - Read current (uA)
+   * - ff, bcs
+     - 1.08
+     - -20
+     - 1.327
+     - -0.247
+     - 9.94
+   * - ff, bcs
+     - 1.08
+     - 85
+     - 1.320
+     - -0.240
+     - 11.17
+   * - ff, bcs
+     - 1.32
+     - -20
+     - 1.613
+     - -0.293
+     - 21.93
+   * - ff, bcs
+     - 1.32
+     - 85
+     - 1.606
+     - -0.286
+     - 21.13
+   * - ff, wcs
+     - 1.08
+     - -20
+     - 1.340
+     - -0.260
+     - 10.55
+   * - ff, wcs
+     - 1.08
+     - 85
+     - 1.332
+     - -0.252
+     - 11.63
+   * - ff, wcs
+     - 1.32
+     - -20
+     - 1.630
+     - -0.310
+     - 22.95
+   * - ff, wcs
+     - 1.32
+     - 85
+     - 1.621
+     - -0.301
+     - 21.78
+   * - ss, bcs
+     - 1.08
+     - -20
+     - 1.340
+     - -0.260
+     - 3.66
+   * - ss, bcs
+     - 1.08
+     - 85
+     - 1.334
+     - -0.253
+     - 5.10
+   * - ss, bcs
+     - 1.32
+     - -20
+     - 1.626
+     - -0.306
+     - 11.53
+   * - ss, bcs
+     - 1.32
+     - 85
+     - 1.620
+     - -0.299
+     - 12.23
+
+Every row holds at every crossing. The margins are small at three points: the oxide at ff devices
+with the MIM high, 1.32 V and -20 C (20 mV), the read current at ss devices with the MIM low,
+1.08 V and -20 C (0.16 uA), and the NWL level at ff devices with the MIM low, 1.08 V and 85 C
+(40 mV). The kick depth still scales with vdd, so the oxide at 1.32 V and the read current at
+1.08 V remain the two ends of one window.
