@@ -140,3 +140,37 @@ with the MIM high, 1.32 V and -20 C (20 mV), the read current at ss devices with
 1.08 V and -20 C (0.16 uA), and the NWL level at ff devices with the MIM low, 1.08 V and 85 C
 (40 mV). The kick depth still scales with vdd, so the oxide at 1.32 V and the read current at
 1.08 V remain the two ends of one window.
+
+Read current spread
+-------------------
+
+Run::
+
+   signoff sim -j 2 benches/crossings.toml nwl --corner ss --samples 30
+
+Thirty fixed-seed mismatch samples of the ``nwl`` bench at ss (MIM wcs, 1.08 V, -20 C), schematic,
+against mean minus 3 sigma of at least 3.5 uA. Samples 15 and 16 stopped at the transient's initial
+operating point (timestep too small), so the figures are from the other 28.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Mean (uA)
+     - Sigma (uA)
+     - Mean minus 3 sigma (uA)
+     - Lowest sample (uA)
+   * - 28 of 30
+     - 3.820
+     - 0.208
+     - 3.197
+     - 3.408
+
+The row is missed. Without mismatch the same point gives 4.00 uA, so the kick depth that the oxide
+row allows does not cover the mismatch of the access chain.
+
+Other block benches
+-------------------
+
+The snm, write_margin, sa_offset and leakage benches and the macro bench have not been run at the
+crossings yet.
