@@ -49,6 +49,30 @@ NWL drifted up after an early kick.
    read current at ss was 2.5 uA. A settling delay after the detector, a 40 fF MIM hold capacitor
    on NWL and a kick capacitor sized for the late-boost case give 3.66 uA.
 
+The read current fell with the extracted NWL wire.
+   With the extracted line loads in the nwl bench, the read current at ss, 1.08 V, -20 C was
+   3.11 uA (NWL -0.236 V), because 30 fF of NWL wiring lowered the kick ratio. The kick capacitor
+   is 5.6 um and the hold capacitor 7.4 um square, and the plate pull-up is twice as wide.
+
+A clamp on the kick plate did not engage.
+   Two PMOS diodes from the plate to vdd drop about 1.2 V at ss, -20 C and 0.8 V at ff, 85 C, so
+   they never conducted at ss, 1.32 V, and a clamp set to act there would take about 20% of the
+   plate swing at ff, 1.08 V, where the NWL level row binds. The depth still scales with vdd.
+
+The kick plate dipped when NWL fell.
+   With a larger kick capacitor the plate fell to 0.69 V at ss, 1.32 V as NWL was pulled to
+   ground, which lost swing and started the read window of the nwl bench early. The plate pull-up
+   is 4 um, and the window starts when NWL passes -0.1 V.
+
+The write sets the oxide peak.
+   NWL reaches -0.323 V during a write at ss, 1.32 V, against -0.299 V during a read, because the
+   falling storage nodes couple into NWL through the decoupling devices. This is not repaired.
+
+The read current spreads beyond its row.
+   Over 28 fixed-seed samples at ss, 1.08 V, -20 C the read current is 3.820 uA on average with a
+   sigma of 0.208 uA, so the mean minus 3 sigma is 3.197 uA against 3.5 uA. Two more samples
+   stopped at their operating point. This is not repaired.
+
 The oxide limit was set by a late boost.
    A boost 1 ns after wl_en kicks from exactly 0 V after the cells have settled, and reached
    -0.333 V at ss, 1.32 V. The kick capacitor was reduced to 4.2 um by 4.2 um.

@@ -9,8 +9,9 @@ decoupling device in series, and the PMOS gate line (NWL) is bootstrapped below 
 access to win back the headroom that the decoupling device costs. The kick is bounded so that no
 thin-oxide device sees more than 1.65 V.
 
-This is the first cut on transistors. Every block is a hand-written SPICE subcircuit simulated at
-schematic level with estimated wire loads. The array is not drawn yet.
+Every block is a hand-written SPICE subcircuit. The bit-cell array is drawn (`layout/array.py`),
+and every macro bench simulates its extraction, with the periphery at schematic level. The
+periphery is not drawn.
 
 ## Block diagram
 
@@ -68,6 +69,26 @@ minutes on 8 cores (280 CPU minutes) against a target of 30. The write and read 
 the differential at code 7 were also run once at ss and -20 C outside sign-off: no error, 6.2 ns
 access.
 
+## Array layout
+
+The bit cell is 4.30 um by 3.04 um (13.07 um2), and the 16 x 16 array with three tie rows is
+68.80 um by 52.54 um (3615 um2). BL and BLB run on Metal2, WL and NWL on Metal1. `make layout`
+writes `build/gds/array.gds`, and `doc/layout.rst` describes the drawing.
+
+![bit cell](doc/layout_cell.png)
+
+![corner of the array](doc/layout_corner.png)
+
+Extracted wiring a line (`make wire-caps`, Magic extraction through `signoff extract`), against
+the estimates of the first cut:
+
+| line | estimate (fF) | extracted, largest of 16 (fF) |
+|---|---|---|
+| bl | 6.53 | 14.68 |
+| blb | 6.53 | 14.66 |
+| wl | 12.80 | 25.15 |
+| nwl | 11.52 | 29.83 |
+
 ## Use
 
 Two commands do all the set-up. The first runs the macro bench at the typical corner (and at -20
@@ -81,14 +102,17 @@ make test
 
 Each target installs the pinned Python packages of `requirements.txt` on its first run. `make test`
 is what CI runs: `.ci/run` installs make, git, patch and Icarus with apt where they are missing,
-then calls `make test` and prints the CPU minutes of the whole run. It needs:
+then calls `make test` and prints the CPU minutes of the whole run. `make test` draws the array,
+runs the own latch-up and wide-line check on it, prints the extracted line loads, signs off the
+array (`signoff/array.toml`) and then the macro (`signoff/sourdine.toml`). It needs:
 
 - `signoff`, the project's sign-off command, which judges every bench against the locked limits.
   Only a run whose last line is `SIGNOFF PASS` is signed off. While any row stands in
   `signoff/pending` the verdict is `SIGNOFF OPEN`.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
 - Yosys with the kit's standard-cell Liberty, for the interface registers.
-- Python 3 with numpy, scipy and pytest (`requirements.txt`).
+- Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`).
+- KLayout, Magic and Netgen, which `signoff` runs for DRC, extraction and LVS of the array.
 
 `make crossings` runs the block benches (nwl, snm, write_margin, sa_offset, leakage) and the
 macro bench beyond the sign-off corners, at the crossings of `benches/crossings.toml`: ff devices
@@ -107,7 +131,8 @@ ss devices with the MIM capacitor low at 1.08 V and -20 C. It is not part of CI.
 | din[15:0] | in | write data, sampled on the rising edge |
 | trim[2:0] | in | static sense-enable delay code, 0 is the shortest delay |
 | dout[15:0] | out | read data, valid one access time after the edge of a read and held until the next read |
-| vdd, vss | supply | one supply for array, periphery and logic |
+| vdd_array, vdd_rows, vdd_decoder, vdd_timing, vdd_delay, vdd_clock, vdd_ctrl, vdd_precharge, vdd_write, vdd_sense, vdd_latch | supply | one supply, brought out a block group a pin so that the benches measure each group's energy; every pin is at vdd and they are joined in the chip's power grid |
+| vss | supply | ground |
 
 The production trim code is held in `benches/trim_code.inc`, and every macro bench runs at it.
 
