@@ -86,18 +86,16 @@ xr1 active r1 vdd vss timing_small
 xr2 r1 r2 vdd vss timing_small
 xr3 r2 r3 vdd vss timing_small
 xr4 r3 r4 vdd vss timing_small
-xr5 r4 r5 vdd vss timing_small
-xr6 r5 r6 vdd vss timing_small
 xnacc rd wr idle vdd vss timing_nor2
 xacc idle access vdd vss timing_inv
-xpx ready_n r6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; as the predecoder gate
+xpx ready_n r4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; as the predecoder gate
 xpy ready_n access vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnx ready_n r6 ready_mid vss sg13_lv_nmos w=0.8u l=0.13u
+xnx ready_n r4 ready_mid vss sg13_lv_nmos w=0.8u l=0.13u
 xny ready_mid access vss vss sg13_lv_nmos w=0.8u l=0.13u
-xpready ready ready_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xnready ready ready_n vss vss sg13_lv_nmos w=0.8u l=0.13u
+xpready ready ready_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xnready ready ready_n vss vss sg13_lv_nmos w=1.2u l=0.13u
 cready ready vss 5f ; predecode line
-xskip r6 idle idle_end_n vdd vss timing_nand2
+xskip r4 idle idle_end_n vdd vss timing_nand2
 
 * wordline enable, boost and sense start
 * the end of the access drops wl_en directly, and reset through the latch
