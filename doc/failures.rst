@@ -147,8 +147,30 @@ The differential at sense enable fell to 99.6 mV.
    in 3.49 ns but sensed 99.62 mV, under the 100 mV row, because the delay line still takes about
    1.7 ns at code 1 and the kick starts later relative to it.
 
+The differential fell to 67 mV on the extracted array.
+   With the extracted bitlines the macro bench at ss, -20 C, code 1 sensed 67.41 mV. The row read
+   from the worst inner-node state first moves its bitlines about 16 mV the wrong way after WL
+   rises, and develops at 80 to 95 mV/ns only after the kick. The delay line now puts sense enable
+   at 3.47 ns from the clk pin at code 1, which gives 107.0 mV and 3.866 ns.
+
+The code above the production code misses 4.0 ns.
+   In a 20 ns copy of the macro deck at ss, -20 C, code 2 reads in 4.243 ns, because 100 mV is
+   reached only at about 3.45 ns and sense enable to dout takes 0.36 ns. The kick lands 0.77 ns
+   after WL inside the wordline driver. This is not repaired.
+
 Sense-enable delay line
 -----------------------
+
+The delay line slowed when hot.
+   With long-channel stages before the first tap, sense enable came 0.31 ns later at ss, 85 C
+   than at -20 C, while the cell reads faster when hot, so access would have been about 4.25 ns.
+   The part before the first tap is built from short-channel inverters, and the first tap moves
+   0.05 ns between -20 and 85 C.
+
+The tap select was slow.
+   A three-level transmission-gate select took 0.86 ns from the selected tap to sense enable at
+   ss. The code is decoded once into eight selects that each gate one NAND, and the sense-enable
+   driver is stronger.
 
 Code 0 came 1.7 ns after the sense start at ss.
    Five stages before the first tap and a select tree of 0.3 um transmission gates added 0.8 ns
@@ -202,6 +224,10 @@ Supply power is over its limit.
    (0.54 pJ). Clock-gating the write-data register with the kit's clock gate brought the
    registers to 0.61 pJ and the clock buffer from 0.18 to 0.10 pJ, and the power bench to
    0.368 mW (0.3677 mW), still over 0.3 mW.
+
+   On the extracted array the power bench gave 0.3684 mW. Half-size precharge devices, a replica
+   two stages shorter and the one-hot delay-line select gave 0.3665 mW: the timing block fell by
+   0.059 pJ a cycle and the delay line rose by 0.027 pJ.
 
 The macro transient costs twice its budget.
    A macro transient at ss takes about 11 CPU minutes against 6. A profile of the run put 94% of
