@@ -36,38 +36,98 @@ periphery is not drawn.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the array is not drawn yet),
-taken from `signoff sim signoff/sourdine.toml BENCH --corner CORNER` runs of this tree at the
-production trim code 1. The corners are those of the sign-off configuration: tt is 1.2 V, ss, sf
-and fs are 1.08 V, ff is 1.32 V, each at -20 and 85 C unless a row says otherwise.
+Every figure below comes from the clean-clone CI run of commit 191402a (`.ci/run`, 8 cores,
+`signoff run -j 8 signoff/sourdine.toml`, verdict SIGNOFF OPEN). The array is the extracted drawn
+array in every macro, power, reset and leakage run, and the periphery is schematic; the block
+benches (nwl, snm, write_margin, sa_offset) are schematic with the extracted line loads lumped in
+the nwl bench. The production trim code is 1. The corners are those of the sign-off
+configuration: tt is 1.2 V, ss, sf and fs are 1.08 V, ff is 1.32 V, each at -20 and 85 C where a
+row sweeps temperature, and the nwl rows sweep 1.08 and 1.32 V as well.
 
-| figure | limit | tt | ss | ff | sf | fs | run |
+| figure | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
-| read errors, checkerboard and inverse at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | macro |
-| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.34 | 3.69 | 1.65 | 2.84 | 2.97 | macro |
-| bitline differential at sense enable (mV) | at least 100 | 195 | 106 | 290 | 128 | 162 | macro |
-| storage nodes unset at the first edge | 0 | 0 | 0 | 0 | 0 | 0 | macro |
-| standby leakage per bit (nA) | at most 1 | 0.017 | | 0.58 | | | leakage |
-| leakage against a 6T cell of equal sizes (%) | at most 30 (stretch) | 18.4 | | | | | leakage |
-| read SNM, mean minus 3 sigma (mV) | at least 120 | | 288 | | 253 | 239 | snm, 8 samples |
-| write trip margin, mean minus 3 sigma (mV) | at least 100 | | 478 | | 500 | 460 | write_margin, 8 samples |
-| sense-amplifier offset sigma (mV) | at most 20 | 12.8 | 12.9 | 12.1 | | | sa_offset, 30 samples |
-| sense-amplifier mean offset (mV) | within 5 | -0.64 | -0.75 | -0.37 | | | sa_offset, 30 samples |
-| lowest NWL (V), 1.08 and 1.32 V | at most -0.2 | -0.252 | -0.267 | -0.235 | -0.250 | -0.253 | nwl |
-| gate-oxide voltage on NWL devices (V), 1.08 and 1.32 V | at most 1.65 | 1.622 | 1.640 | 1.601 | 1.619 | 1.623 | nwl |
-| one cell's read current (uA), 1.08 and 1.32 V | at least 3.5 | 5.91 | 3.66 | 9.06 | 5.73 | 6.16 | nwl |
-| supply power, alternating reads and writes (mW) | at most 0.3 | 0.385 | | | | | power, tt only |
-| bits changed by a reset during a write | 0 | 0 | 0 | 0 | | | reset, corner temperature only |
+| read errors, checkerboard and inverse at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | macro, extracted array |
+| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.43 | 3.89 | 1.70 | 2.99 | 3.06 | macro, extracted array |
+| bitline differential at sense enable (mV) | at least 100 | 248 | 140 | 367 | 178 | 194 | macro, extracted array |
+| storage nodes unset at the first edge | 0 | 0 | | | | | macro and power |
+| standby leakage per bit (nA) | at most 1 | 0.016 | 0.002 | 0.566 | 0.007 | 0.005 | leakage, extracted array |
+| leakage against a 6T cell of equal sizes (%) | at most 30 (stretch) | 16.6 | | | | | leakage, extracted array |
+| read SNM, mean minus 3 sigma of 40 samples (mV) | at least 120 | | 245 | | 223 | 208 | snm |
+| write trip margin, mean minus 3 sigma of 40 samples (mV) | at least 100 | | 481 | | 497 | 521 | write_margin |
+| sense-amplifier offset sigma, 30 samples (mV) | at most 20 | 12.8 | 12.9 | 12.1 | | | sa_offset |
+| sense-amplifier mean offset, 30 samples (mV) | within 5 | -0.64 | -0.75 | -0.37 | | | sa_offset |
+| lowest NWL (V) | at most -0.2 | -0.254 | -0.267 | -0.240 | -0.251 | -0.256 | nwl |
+| gate-oxide voltage on NWL devices (V) | at most 1.65 | 1.628 | 1.642 | 1.613 | 1.625 | 1.630 | nwl |
+| one cell's read current (uA) | at least 3.5 | 6.52 | 4.00 | 9.94 | 6.34 | 6.78 | nwl |
+| supply power, alternating reads and writes (mW) | at most 0.3 | 0.381 (missed) | | | | | power, extracted array |
+| bits changed by a reset during a write | 0 | 0 | 0 | 0 | | | reset, extracted array |
+| read errors after a 1 us clock stop | 0 | 0 | 0 | 0 | | | reset, extracted array |
 
-Each cell gives the worst of the runs at that corner. The margin rows were run with 8 mismatch
-samples while designing; sign-off runs 40. The figures of the sign-off run itself are in
-`build/signoff/sourdine/report.json` after `make test`.
+Each cell gives the worst of the runs at that corner. The planted circuit fault (the kick
+capacitor drawn at the hold capacitor's size) fails the oxide row in the same run, and the drawn
+array signs off with `SIGNOFF PASS array: 6 passed` (DRC clean, LVS matched, extracted leakage
+0.566 nA per bit at ff, and the planted layout fault caught by DRC and by the own latch-up check).
 
-One macro transient at ss takes about 11.5 CPU minutes (ss run of the macro bench, on 8 cores
-shared with other runs), against a plan of 6, and a whole `.ci/run` on a clean clone took 39
-minutes on 8 cores (280 CPU minutes) against a target of 30. The write and read sequence, the access time and
-the differential at code 7 were also run once at ss and -20 C outside sign-off: no error, 6.2 ns
-access.
+The stretch row of 3.0 ns is missed at ss and fs. Outside sign-off, the 30-sample read-current
+spread at ss, 1.08 V, -20 C gives a mean of 3.820 uA and a sigma of 0.208 uA (28 samples), so
+the mean minus 3 sigma of 3.197 uA is under 3.5 uA; `doc/crossings.rst` holds the NWL figures at
+the crossings.
+
+One macro transient at ss on the extracted array took 788 CPU seconds (13.1 minutes, the ss run
+at 85 C before the delay-line rework, on a shared machine), against a plan of 6 minutes. The clean-clone CI run of 191402a took 53.5 minutes on
+8 cores; its CPU total was not printed, because the report of `.ci/run` read `times` in a
+pipeline.
+
+## Access at ss
+
+The read of word 1 at ss, 1.08 V, -20 C, code 1, from the worst inner-node state, on the
+extracted array, with times from the clk pin. These times come from a 20 ns copy of the macro deck
+made before the wordline driver's larger kick and hold capacitors were merged, so the kick and the
+differential of the signed-off tree differ a little from them.
+
+| event | time (ns) |
+|---|---|
+| access latch set | 0.33 |
+| rd from the interface register | 0.46 |
+| predecode line settles | 0.65 |
+| precharge off | 0.77 |
+| replica of the address path ready | 0.80 |
+| wl_en rises | 0.98 |
+| sense start | 1.03 |
+| row select | 1.16 |
+| boost | 1.32 |
+| WL at 50% | 1.32 |
+| NWL at 50%, falling | 1.59 |
+| kick plate falls | 2.10 |
+| sense enable (differential 107 mV) | 3.47 |
+| dout0 settles | 3.83 |
+| output latches close | 4.08 |
+| wl_en falls | 4.28 |
+| WL falls | 5.26 |
+
+Code 0 gives 75 mV at 3.41 ns and code 2 gives 139 mV at 4.24 ns in the same copy of the deck, so
+a code step is about 0.42 ns and 32 mV on this read.
+
+## Energy a cycle at tt
+
+The power bench gives each block group its own supply. The split below is from the same CI run
+(power bench, tt, 1.2 V, 27 C, extracted array, sixteen cycles of alternating writes and reads at
+100 MHz).
+
+| group | energy a cycle (pJ) |
+|---|---|
+| timing | 0.722 |
+| row drivers | 0.708 |
+| precharge | 0.680 |
+| interface registers | 0.610 |
+| output latches and pin drivers | 0.506 |
+| delay line | 0.222 |
+| decoder | 0.103 |
+| clock buffer | 0.097 |
+| write drivers | 0.079 |
+| sense amplifiers | 0.066 |
+| array | 0.018 |
+| all | 3.811 |
 
 ## Array layout
 
