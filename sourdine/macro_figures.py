@@ -129,11 +129,17 @@ def unset_nodes(raw, vdd, expected_count=2 * WORDS * BITS):
 
 
 def cycle_window(table, pattern, vdd):
-    """Samples from the first clock edge over the pattern's cycles, and the number of cycles."""
+    """Samples from the first clock edge to one period after the last cycle's edge, and the number
+    of cycles. The edges are the measured ones, so a clock stop lies inside the window."""
     time = table["time"]
     edges = clock_edges(table, pattern, vdd)
+    if len(pattern.cycles) < 2:
+        raise WaveformError("a window of cycles needs two clock edges to measure the period")
     start = edges[0]
-    stop = edges[0] + len(pattern.cycles) * (edges[1] - edges[0])
+    last = len(pattern.cycles) - 1
+    if 1 in pattern.pauses:
+        raise WaveformError("the first clock period, which sets the window's last, has a stop")
+    stop = edges[last] + (edges[1] - edges[0])
     if stop > time[-1]:
         raise WaveformError("the waveforms end before the last cycle")
     return (time >= start) & (time <= stop), len(pattern.cycles)
@@ -155,13 +161,15 @@ def group_energies(table, pattern, vdd):
     return energies
 
 
-def average_power(table, pattern, vdd):
-    """Mean power (W) of the macro, the sum of its group supplies, from the first clock edge
-    over the cycles."""
+def average_power(table, pattern, vdd, energies=None):
+    """Mean power (W) of the macro, the sum of its group supplies (their energies a cycle, J, if
+    already known), from the first clock edge over the cycles."""
     time = table["time"]
     window, cycles = cycle_window(table, pattern, vdd)
     duration = time[window][-1] - time[window][0]
-    return sum(group_energies(table, pattern, vdd).values()) * cycles / duration
+    if energies is None:
+        energies = group_energies(table, pattern, vdd)
+    return sum(energies.values()) * cycles / duration
 
 
 def main(argv=None):
@@ -192,8 +200,9 @@ def main(argv=None):
     print(f"unset_nodes = {unset_nodes(read_raw(arguments.directory / 'first_edge.raw'), vdd)}")
     print(f"read_errors = {figures['read_errors']}")
     if bench == "power":
-        print(f"avg_power_mw = {average_power(table, pattern, vdd) * 1e3:.5g}")
-        for group, energy in sorted(group_energies(table, pattern, vdd).items()):
+        energies = group_energies(table, pattern, vdd)
+        print(f"avg_power_mw = {average_power(table, pattern, vdd, energies) * 1e3:.5g}")
+        for group, energy in sorted(energies.items()):
             print(f"energy_{group}_pj = {energy * 1e12:.4g}")
         return 0
     if figures["access"] is not None:

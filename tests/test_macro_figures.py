@@ -140,8 +140,8 @@ def test_group_energies_of_known_currents():
     table["i(vsupply_timing)"] = ramp(time, 3e-9, 0, 300e-6, width=1e-12) - ramp(time, 1e-9, 0, 300e-6, width=1e-12)
     energies = group_energies(table, pattern, VDD)
     assert sorted(energies) == ["ctrl", "latch", "timing"]
-    assert energies["ctrl"] == pytest.approx(0.6e-12, rel=1e-3)
-    assert energies["latch"] == pytest.approx(0.24e-12, rel=1e-2)
+    assert energies["ctrl"] == pytest.approx(0.6e-12, rel=1e-3, abs=0)
+    assert energies["latch"] == pytest.approx(0.24e-12, rel=1e-2, abs=0)
     assert energies["timing"] == pytest.approx(0.0, abs=1e-16)
 
 
@@ -151,8 +151,8 @@ def test_group_energies_add_up_to_the_supply_power():
     table["i(vsupply_array)"] = np.full_like(time, -10e-6)
     table["i(vsupply_rows)"] = np.full_like(time, -30e-6)
     energies = group_energies(table, pattern, VDD)
-    assert energies["rows"] == pytest.approx(3 * energies["array"], rel=1e-6)
-    assert energies["array"] == pytest.approx(10e-6 * VDD * 10e-9, rel=1e-3)
+    assert energies["rows"] == pytest.approx(3 * energies["array"], rel=1e-6, abs=0)
+    assert energies["array"] == pytest.approx(10e-6 * VDD * 10e-9, rel=1e-3, abs=0)
     assert sum(energies.values()) / 10e-9 == pytest.approx(average_power(table, pattern, VDD), rel=1e-3)
 
 
@@ -247,3 +247,34 @@ def test_reset_reads_after_the_stop_count_apart(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "corrupted_bits = 0" in out
     assert "idle_read_errors = 2" in out
+
+
+def paused_clock(pause_before, pause=20e-9, cycles=3, period=10e-9):
+    """Clock edges at 5 ns and every period, with a clock stop before one cycle."""
+    edges = []
+    edge = 5e-9
+    for cycle in range(cycles):
+        edge += pause if cycle == pause_before else 0.0
+        edges.append(edge)
+        edge += period
+    time = np.arange(0, edge + 20 * STEP, 10 * STEP)
+    clock = np.zeros_like(time)
+    for start in edges:
+        clock = np.maximum(clock, ramp(time, start - 25e-12, 0, VDD) - ramp(time, start + period / 2, 0, VDD))
+    pattern = Pattern(cycles=[("read", 0)] * cycles, pauses={pause_before: pause}, end=time[-1])
+    return {"time": time, "clk": clock}, pattern
+
+
+def test_group_energies_window_spans_a_clock_stop():
+    table, pattern = paused_clock(pause_before=2)
+    table["i(vsupply_array)"] = np.full_like(table["time"], -10e-6)
+    energies = group_energies(table, pattern, VDD)
+    # from the first edge at 5 ns to one period after the last edge at 45 ns: 50 ns over 3 cycles
+    assert energies["array"] == pytest.approx(10e-6 * VDD * 50e-9 / 3, rel=1e-3, abs=0)
+
+
+def test_group_energies_refuse_a_stop_in_the_first_period():
+    table, pattern = paused_clock(pause_before=1)
+    table["i(vsupply_array)"] = np.full_like(table["time"], -10e-6)
+    with pytest.raises(WaveformError, match="first clock period"):
+        group_energies(table, pattern, VDD)
