@@ -50,14 +50,23 @@ xn out in vss vss sg13_lv_nmos w=1.2u l=0.13u
 .ends timing_driver
 
 * enable path, one stage from the replica to the row gates
-.subckt timing_fast_nand3 a b c out vdd vss
+* the end input's wide pmos charges the driver quickly at the end of a read
+.subckt timing_enable_nand3 a b end out vdd vss
 xpa out a vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xpb out b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xpc out c vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xpend out end vdd vdd sg13_lv_pmos w=3u l=0.13u ; wl_en falls 0.17 ns sooner at ss and rises 6 ps later
 xna out a mid1 vss sg13_lv_nmos w=2.4u l=0.13u
 xnb mid1 b mid2 vss sg13_lv_nmos w=2.4u l=0.13u
-xnc mid2 c vss vss sg13_lv_nmos w=2.4u l=0.13u
-.ends timing_fast_nand3
+xnend mid2 end vss vss sg13_lv_nmos w=2.4u l=0.13u
+.ends timing_enable_nand3
+
+* read end, nor of the end of the access and sae
+.subckt timing_end_nor2 done sae out vdd vss
+xpdone mid done vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpsae out sae mid vdd sg13_lv_pmos w=1u l=0.13u
+xndone out done vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnsae out sae vss vss sg13_lv_nmos w=1u l=0.13u ; pulls the enable gate's wide end input down
+.ends timing_end_nor2
 
 .subckt timing_fast_driver in out vdd vss
 xp out in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
@@ -98,8 +107,11 @@ cready ready vss 5f ; predecode line
 xskip r4 idle idle_end_n vdd vss timing_nand2
 
 * wordline enable, boost and sense start
-* the end of the access drops wl_en directly, and reset through the latch
-xwlg ready act done_n wl_en_n vdd vss timing_fast_nand3
+* the end of the access drops wl_en directly, and reset through the latch; a read drops it at sae,
+* because the isolation devices have cut the amplifiers from the bitlines by then, so WL and NWL
+* end while the amplifiers resolve and the read bitline swings little more than the sensed split
+xwlend done sae wl_done_n vdd vss timing_end_nor2
+xwlg ready act wl_done_n wl_en_n vdd vss timing_enable_nand3
 xwl wl_en_n wl_en vdd vss timing_fast_driver
 xbg wl_en boost_n vdd vss timing_inv
 xbd boost_n boost vdd vss timing_driver
@@ -131,8 +143,13 @@ xdone close_n write_done_n idle_end_n done vdd vss timing_nand3
 xdonei done done_n vdd vss timing_inv
 
 * precharge off with the access, back on once every wordline is low
+* WL falls only after NWL has returned, about 1.2 ns after wl_en at ss, so six stages wait for it
 xpc1 wl_en_n pc1 vdd vss timing_slow
-xpc2 pc1 quiet vdd vss timing_slow
+xpc2 pc1 pc2 vdd vss timing_slow
+xpc3 pc2 pc3 vdd vss timing_slow
+xpc4 pc3 pc4 vdd vss timing_slow
+xpc5 pc4 pc5 vdd vss timing_slow
+xpc6 pc5 quiet vdd vss timing_slow
 xpcg active_b quiet precharge_n vdd vss timing_nand2
 xpci precharge_n precharge vdd vss timing_inv
 xpcd precharge pch_n vdd vss timing_driver

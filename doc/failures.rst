@@ -158,6 +158,12 @@ The code above the production code misses 4.0 ns.
    reached only at about 3.45 ns and sense enable to dout takes 0.36 ns. The kick lands 0.77 ns
    after WL inside the wordline driver. This is not repaired.
 
+   On the signed-off tree (extracted array, larger kick capacitor, commit d1fdf10) a copy of the
+   macro deck with the trim code set to 2 reads without error in 4.255 ns with 184.8 mV at ss,
+   -20 C, and in 4.335 ns with 280.1 mV at ss, 85 C, against 3.836 and 3.886 ns at code 1. A code
+   step is about 0.42 to 0.45 ns here, so the code above the production code would need the read
+   0.26 to 0.34 ns faster, or a step under about 0.12 ns. Neither is built.
+
 Sense-enable delay line
 -----------------------
 
@@ -237,6 +243,29 @@ The macro transient costs twice its budget.
    On the extracted array one macro transient at ss, 85 C took 788 CPU seconds with gear
    integration and 615 with trapezoidal integration, but the trapezoidal run moved the figures
    (access 3.517 against 3.457 ns, differential 112.3 against 119.5 mV), so the benches keep gear.
+
+   A profile of the first 20 ns of that run (ngspice ``rusage``) split its cost three ways. Parsing
+   and subcircuit expansion took 21 s, because every kit device expands the kit's parameter file.
+   The operating point took about 125 s: 376 iterations of dynamic gmin stepping (the PSP noise
+   node of an off device leaves the first matrix singular), each about ten times dearer than a
+   plain DC iteration, because ngspice clears the matrix row of each of the 672 ``.ic`` nodes
+   against every node on each iteration. The transient took the rest, about 5 Newton iterations
+   a timepoint at about 40 ms each, nearly all of it device evaluation. Source stepping in place
+   of gmin stepping cut the operating point by 10% only. A 250 ps step limit in place of 100 ps
+   gave fewer accepted points (2511 against 2850) but 850 rejected ones and took as long (14.3
+   and 15.2 CPU minutes at ss, 85 and -20 C), with access 15 ps later. A 1 ns step limit stopped
+   at 2.7 ns with a timestep too small. The macro benches keep the 100 ps limit, and the row stays
+   open.
+
+The kick benches spent their time on a fixed 5 ps step.
+   The nwl bench took 105 s a run with a 5 ps step limit over 20.5 ns. A 20 ps or 50 ps limit at
+   ngspice's default truncation tolerance ran in 23 to 32 s but raised the oxide by 2.8 to 3.8 mV,
+   which is half the oxide row's margin. With the truncation tolerance seven times tighter
+   (trtol 1) and a 50 ps limit the run takes 46 s, and the oxide moves up by at most 0.6 mV,
+   the NWL level by 0.5 mV and the read current by 0.03% (ss, 1.32 V and 1.08 V, -20 C; ff,
+   1.08 V, 85 C). The same setting cuts the kick transient of the snm and write-margin benches
+   by about a quarter. The sense-amplifier offset bench moved by 1.6 mV on one sample with it,
+   so that bench keeps its 5 ps step.
 
 Layout
 ------
