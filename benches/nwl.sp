@@ -118,9 +118,9 @@ xcell15 bl15 blb15 wl nwl vdd 0 bitcell
 .ic v(xcell14.q)={vdd} v(xcell14.qb)=0 v(xcell15.q)={vdd} v(xcell15.qb)=0
 
 * a truncation tolerance seven times tighter than ngspice's default (trtol 1 against 7) lets the
-* step grow to 50 ps away from the kicks; against a fixed 5 ps step the oxide moves up by at most
-* 0.6 mV, the NWL level by 0.5 mV and the read current by 0.03 % (ss at 1.32 V and 1.08 V, -20 C;
-* ff at 1.08 V, 85 C), at 46 s against 105 s CPU a run
+* step grow to 10 ps away from the kicks; against a fixed 5 ps step the oxide moves up by at most
+* 0.6 mV, the NWL level by at most 0.6 mV and the read current by at most 0.5 % (ss at 1.32 V and
+* 1.08 V, -20 C, with the MIM high and low; ff at 1.08 V, 85 C), at 50 to 64 s against 105 s CPU
 .option trtol=1
 .control
 set num_threads=1
@@ -129,7 +129,7 @@ save v(nwl) v(vdd) v(xdriver.pull_up_n) i(vread) i(vreadb)
 + v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q)
 + v(xcell0.qb) v(xcell1.qb) v(xcell2.qb) v(xcell3.qb) v(xcell4.qb) v(xcell5.qb) v(xcell6.qb) v(xcell7.qb)
 + v(xcell8.qb) v(xcell9.qb) v(xcell10.qb) v(xcell11.qb) v(xcell12.qb) v(xcell13.qb) v(xcell14.qb) v(xcell15.qb)
-tran 5p 20.5n 0 50p
+tran 5p 20.5n 0 10p
 
 * each figure is the worse of the row read holding 0s (first half) and holding 1s (second half)
 meas tran nwl_min_zeros min v(nwl) from=0 to=10n

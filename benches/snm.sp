@@ -61,14 +61,14 @@ rforce_qb xcell.qb force 1e15
 .options rshunt=1e12
 
 * a truncation tolerance seven times tighter than ngspice's default (trtol 1 against 7) lets the
-* kick's step grow to 50 ps; against a fixed 5 ps step the NWL level moves by 0.7 mV and the snm
-* by at most 1.5 mV, downwards (ss, -20 C, samples 1 and 2)
+* kick's step grow to 10 ps; against a fixed 5 ps step the NWL level moves by 0.2 mV and the snm
+* by 0.1 mV (ss, -20 C, samples 1 and 2)
 .option trtol=1
 .control
 set num_threads=1
 
 save v(nwl_row)
-tran 5p 4n 0 50p
+tran 5p 4n 0 10p
 meas tran nwl_level_v min v(nwl_row) from=1n to=4n
 if nwl_level_v > -0.1
   echo "snm: nwl only reached $&nwl_level_v V"

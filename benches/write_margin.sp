@@ -53,14 +53,14 @@ xcell bl blb wl nwl vdd 0 bitcell
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
 * a truncation tolerance seven times tighter than ngspice's default (trtol 1 against 7) lets the
-* kick's step grow to 50 ps; against a fixed 5 ps step the NWL level moves by 0.7 mV and the write
+* kick's step grow to 10 ps; against a fixed 5 ps step the NWL level moves by 0.2 mV and the write
 * margin not at all (ss, -20 C, samples 1 and 2)
 .option trtol=1
 .control
 set num_threads=1
 
 save v(nwl_row)
-tran 5p 4n 0 50p
+tran 5p 4n 0 10p
 meas tran nwl_level_v min v(nwl_row) from=1n to=4n
 if nwl_level_v > -0.1
   echo "write_margin: nwl only reached $&nwl_level_v V"

@@ -169,8 +169,62 @@ operating point (timestep too small), so the figures are from the other 28.
 The row is missed. Without mismatch the same point gives 4.00 uA, so the kick depth that the oxide
 row allows does not cover the mismatch of the access chain.
 
-Other block benches
--------------------
+Margins, offset and leakage
+---------------------------
 
-The snm, write_margin, sa_offset and leakage benches and the macro bench have not been run at the
-crossings yet.
+Run (the block part of ``make crossings``)::
+
+   signoff sim -j 3 --out build/crossings/blocks --samples 8 benches/crossings.toml \
+       nwl snm write_margin sa_offset leakage --corner ff_hot_low,ff_cold_high,ff_cap_high,ss_cap_low
+
+Each statistic is over 8 fixed-seed mismatch samples, against the 40 (snm and write margin) and 30
+(offset) of the sign-off rows, so these figures show the trend and not the sign-off statistic. The
+snm and write-margin rows sweep temperature, so they ran at -20 and 85 C with the crossing's
+devices, capacitors and supply. The offset and leakage rows carry no sweep and ran at the
+crossing's own supply and temperature. The bit cell, wordline driver, sense amplifier and output
+latch are schematic; the leakage bench simulates the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Read SNM, mean minus 3 sigma, -20 / 85 C (mV)
+     - Write margin, mean minus 3 sigma, -20 / 85 C (mV)
+     - Offset sigma (mV)
+     - Mean offset (mV)
+     - Standby leakage a bit (nA)
+   * - ff_hot_low
+     - 222.8 / 167.8
+     - 537.5 / 512.9
+     - 14.23
+     - -4.22
+     - 0.475
+   * - ff_cold_high
+     - 241.6 / 180.0
+     - 633.1 / 612.2
+     - 14.40
+     - -4.49
+     - 0.039
+   * - ff_cap_high
+     - 237.0 / 176.7
+     - 636.1 / 617.6
+     - 14.40
+     - -4.49
+     - 0.039
+   * - ss_cap_low
+     - 261.5 / 233.6
+     - 483.3 / 540.4
+     - 15.67
+     - -3.87
+     - 0.0018
+
+Every row holds (read SNM at least 120 mV, write margin at least 100 mV, offset sigma at most
+20 mV, mean offset within 5 mV, leakage at most 1 nA). The lowest read SNM of any run is at ff
+devices, 1.08 V and 85 C (167.8 mV), below the 208 mV of the sign-off row, which holds ss, sf
+and fs only. The mean offsets near
+-4 mV are those of the same eight samples at every crossing: with a sigma of about 14 mV the mean
+of eight samples has a standard error of about 5 mV, and the 30 samples of the sign-off runs give
+-0.37 to -0.75 mV. The stretch row on leakage against a 6T cell is specified at tt only; at the
+crossings the ratio runs from 8% (ff, 85 C) to 121% (ss, -20 C, where both cells leak under
+2 pA a bit).
+

@@ -329,3 +329,104 @@ stand-ins built to the architecture, and its figures are orders of magnitude.
 Not looked at by the reviewer: the sense amplifier and output latch, the delay line, mismatch,
 power and leakage, a reset in the middle of an access, a read after a write to another row, and
 any layout or extraction.
+
+Review of the read end
+----------------------
+
+Ending wl_en at sae on a read, rather than after the output latches close, was given to one
+reviewer with only the specification, the architecture and the changed netlists. The reviewer
+built schematic decks of its own (the timing block, delay line, decoder, the sixteen wordline
+drivers, one row of cells and the sixteen columns, with the other rows lumped and no interface
+registers) and ran them at trim code 0 at ss, 1.08 V, -20 C and ff, 1.32 V, -20 C, with and
+without the change. Rows e1 to e10 are its findings. The fix column gives what was built after the
+review, and the figures in it come from copies of the macro deck with more probes (extracted
+array, 10 ps step, read of word 1 after the first clock edge, times from the clk pin).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - e1
+     - wl_en fell 0.46 ns after sae at ss, not three gate delays after it, because the 1.5 um
+       pmos of the enable gate charged the wl_en driver slowly. WL still fell 1.54 ns after sae,
+       and the read bitline swung about 230 mV against a 116 mV split.
+     - margin
+     - The end input of the enable gate has its own 3 um pmos, and the NOR's sae device is 1 um.
+       wl_en now falls 0.29 ns after sae at ss (0.77 ns before the change) and WL 1.47 ns after
+       it (1.96 ns before). The read bitline of column 0 bottoms at 0.844 V against 0.796 V. The
+       enable rises 6 ps later.
+     - Pending row ``wordline_end``: WL still falls only after NWL has returned, 0.9 ns after
+       wl_en.
+   * - e2
+     - Precharge came back on before WL was low, 0.38 ns at ss and 0.15 ns at ff, on reads and
+       writes, with and without the change. The two slow stages after wl_en were shorter than the
+       driver's delay from wl_en to WL falling.
+     - margin (older)
+     - Six slow stages in place of two. Precharge now comes on 0.39 ns after WL falls at ss,
+       -20 C and 0.15 ns after it at ff, 1.32 V, -20 C (0.48 ns before WL fell on the tree
+       before the review).
+     - The macro and reset benches at every corner; the copies of the macro deck above.
+   * - e3
+     - The amplifiers resolve 0.14 ns (ss) and 0.05 ns (ff) after sae, before anything but wl_en
+       and the decoder gates switch. A bitline step of 85 mV 0.1 ns after sae moved the decision
+       by at most 14 ps and never flipped a 2 mV decision.
+     - fine
+     - None.
+     - ``bl_diff_at_sae`` and ``write_read`` at every corner.
+   * - e4
+     - At 2 to 5 mV the amplifier takes 0.50 to 0.59 ns to resolve, about as long as the output
+       latches stay open (0.57 ns at ss). This bears on the earliest error-free code of the trim
+       search, not on the trimmed code, which carries at least 100 mV.
+     - margin (older)
+     - None.
+     - The trim search at ss, not built yet.
+   * - e5
+     - sae falls 4.6 ns after the edge at ss and 1.9 ns at ff, so it is low well before the next
+       edge at 100 MHz. Code 7 at ss was not simulated.
+     - fine
+     - None.
+     - The trim's back-to-back reads at every code, not built yet.
+   * - e6
+     - Back-to-back reads and a read then a write kept their timing within 1 ps. The data did
+       not toggle in the reviewer's decks.
+     - fine (weakly shown)
+     - None.
+     - The macro bench, whose reads toggle every bit.
+   * - e7
+     - A reset between sae and the end of the access clears the access latch, which holds wl_en
+       low whatever the NOR does. Argued, not simulated.
+     - fine
+     - None.
+     - ``reset_abort`` resets during a write only.
+   * - e8
+     - A runt on sae now also drops wl_en, but the same runt already fires the amplifiers and
+       ends the access through the close chain. The kick plate falls once a select, so NWL
+       cannot go deeper on a second rise of WL. Argued, not simulated.
+     - fine
+     - None.
+     - None.
+   * - e9
+     - NWL reaches the same extremes with and without the change (-0.323 V, 1.643 V across the
+       oxide, at ff, 1.32 V, -20 C, typical capacitors).
+     - fine
+     - None.
+     - ``nwl_oxide`` at every corner.
+   * - e10
+     - NWL reached -0.385 V on a write at ff, 1.32 V, -20 C (1.705 V across the oxide) in a deck
+       whose register stand-ins changed rd and wr 0.16 ns after wl_en rose.
+     - not shown on the built macro
+     - None. The registers change rd and wr 0.45 ns after the edge at ss and 0.19 ns at ff,
+       before wl_en rises (0.95 and 0.40 ns), so no access switches between read and write.
+     - The nwl bench writes and reads the row at every corner, with the oxide at most 1.643 V
+       (ss, 1.32 V, -20 C).
+
+The architecture's step 5r still says that sae is gated by wl_en. The built timing block takes
+sae from the delay line alone, and with this change it must not be gated by wl_en, since sae
+would then end itself. Not looked at by the reviewer: mismatch, the extracted array, sf and fs,
+85 C, ss at 1.32 V, ff at 1.08 V, codes other than 0, the power row, the interface registers,
+supply resistance and toggling data.

@@ -142,6 +142,20 @@ The wordline stayed up after the sense decision.
    from 1.01 V to 0.53 V at ss and nearly to ground at tt. An end signal now drops the wordline
    enable 0.73 ns after sense enable, and the row's WL pull-down is twice as wide.
 
+The wordline still fell 1.96 ns after sense enable.
+   With wl_en dropped by the end of the access, WL fell 1.96 ns after sae at ss, -20 C, code 1
+   (copy of the macro deck, extracted array, 10 ps step). sae now drops wl_en through a NOR with
+   the end of the access, and the enable gate's end input has a 3 um pmos of its own, so wl_en
+   falls 0.29 ns after sae and WL 1.47 ns after it. The rest is the driver, which lets WL fall only
+   after NWL has returned (0.9 ns after wl_en), and stays open.
+
+Precharge came back on before WL was low.
+   Two slow stages after wl_en were shorter than the driver's delay from wl_en to WL falling, so
+   precharge came on 0.48 ns before WL fell at ss and 0.15 ns before it at ff, on reads and
+   writes. A stored 0 rose to 33 mV (ss) and 93 mV (ff) on a read in the reviewer's decks. Six
+   stages now wait for WL: precharge comes on 0.39 ns after WL falls at ss, -20 C and 0.15 ns after
+   it at ff, 1.32 V, -20 C.
+
 The differential at sense enable fell to 99.6 mV.
    With the faster sequence the schematic macro bench at ss, -20 C, code 1 read without error
    in 3.49 ns but sensed 99.62 mV, under the 100 mV row, because the delay line still takes about
@@ -261,11 +275,13 @@ The kick benches spent their time on a fixed 5 ps step.
    The nwl bench took 105 s a run with a 5 ps step limit over 20.5 ns. A 20 ps or 50 ps limit at
    ngspice's default truncation tolerance ran in 23 to 32 s but raised the oxide by 2.8 to 3.8 mV,
    which is half the oxide row's margin. With the truncation tolerance seven times tighter
-   (trtol 1) and a 50 ps limit the run takes 46 s, and the oxide moves up by at most 0.6 mV,
-   the NWL level by 0.5 mV and the read current by 0.03% (ss, 1.32 V and 1.08 V, -20 C; ff,
-   1.08 V, 85 C). The same setting cuts the kick transient of the snm and write-margin benches
-   by about a quarter. The sense-amplifier offset bench moved by 1.6 mV on one sample with it,
-   so that bench keeps its 5 ps step.
+   (trtol 1) and a 50 ps limit the run took 46 s and the oxide moved by at most 0.6 mV, but the
+   read current at ss devices with the MIM low, 1.08 V, -20 C rose by 1.0% (3.660 to 3.697 uA).
+   With trtol 1 and a 10 ps limit it rises by at most 0.5% and the oxide by at most 0.6 mV, at 50
+   to 64 s a run, so the nwl, snm and write-margin benches use that. The read current's own
+   window starts where NWL crosses -0.1 V, so its figure moves by a few tenths of a percent with
+   any change of step. The sense-amplifier offset bench moved by 1.6 mV on one sample with a 50 ps
+   limit, so that bench keeps its 5 ps step.
 
 Layout
 ------
