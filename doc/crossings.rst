@@ -45,13 +45,14 @@ NWL bootstrap
 
 Run::
 
-   signoff sim -j 2 --samples 0 benches/crossings.toml nwl \
-       --corner ff_hot_low,ff_cold_high,ff_cap_high,ss_cap_low
+   signoff sim -j 1 --samples 0 benches/crossings.toml nwl \
+       --corner ff_hot_low,ff_cap_high,ss_cap_low
 
 The wordline driver, decoder and cells are schematic. The row and bitline loads in the bench are
 the extracted wire capacitances of the drawn array, lumped. Each figure is the worse of the row
 read holding 0s and holding 1s. The rows are: oxide at most 1.65 V, NWL at most -0.2 V and read
-current at least 3.5 uA.
+current at least 3.5 uA. The bench ran with its 10 ps step limit under a truncation tolerance of
+1 (commit e6843e0); ff_cold_high gives the same runs as ff_hot_low here and was not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -67,77 +68,77 @@ current at least 3.5 uA.
      - -20
      - 1.327
      - -0.247
-     - 9.94
+     - 9.96
    * - ff, bcs
      - 1.08
      - 85
-     - 1.320
+     - 1.321
      - -0.240
-     - 11.17
+     - 11.19
    * - ff, bcs
      - 1.32
      - -20
      - 1.613
      - -0.293
-     - 21.93
+     - 21.97
    * - ff, bcs
      - 1.32
      - 85
      - 1.606
      - -0.286
-     - 21.13
+     - 21.15
    * - ff, wcs
      - 1.08
      - -20
-     - 1.340
-     - -0.260
-     - 10.55
+     - 1.341
+     - -0.261
+     - 10.57
    * - ff, wcs
      - 1.08
      - 85
-     - 1.332
-     - -0.252
-     - 11.63
+     - 1.333
+     - -0.253
+     - 11.65
    * - ff, wcs
      - 1.32
      - -20
      - 1.630
      - -0.310
-     - 22.95
+     - 22.99
    * - ff, wcs
      - 1.32
      - 85
      - 1.621
      - -0.301
-     - 21.78
+     - 21.82
    * - ss, bcs
      - 1.08
      - -20
      - 1.340
      - -0.260
-     - 3.66
+     - 3.67
    * - ss, bcs
      - 1.08
      - 85
      - 1.334
-     - -0.253
-     - 5.10
+     - -0.254
+     - 5.11
    * - ss, bcs
      - 1.32
      - -20
-     - 1.626
-     - -0.306
+     - 1.627
+     - -0.307
      - 11.53
    * - ss, bcs
      - 1.32
      - 85
      - 1.620
-     - -0.299
-     - 12.23
+     - -0.300
+     - 12.25
 
 Every row holds at every crossing. The margins are small at three points: the oxide at ff devices
 with the MIM high, 1.32 V and -20 C (20 mV), the read current at ss devices with the MIM low,
-1.08 V and -20 C (0.16 uA), and the NWL level at ff devices with the MIM low, 1.08 V and 85 C
+1.08 V and -20 C (0.17 uA), and the NWL level at ff devices with the MIM low, 1.08 V and 85 C
 (40 mV). The kick depth still scales with vdd, so the oxide at 1.32 V and the read current at
 1.08 V remain the two ends of one window.
 
@@ -172,10 +173,13 @@ row allows does not cover the mismatch of the access chain.
 Margins, offset and leakage
 ---------------------------
 
-Run (the block part of ``make crossings``)::
+Run (the block part of ``make crossings``; snm and write_margin again after their kick step
+changed, at commit e6843e0)::
 
    signoff sim -j 3 --out build/crossings/blocks --samples 8 benches/crossings.toml \
        nwl snm write_margin sa_offset leakage --corner ff_hot_low,ff_cold_high,ff_cap_high,ss_cap_low
+   signoff sim -j 1 --samples 8 benches/crossings.toml snm write_margin \
+       --corner ff_hot_low,ff_cold_high,ff_cap_high,ss_cap_low
 
 Each statistic is over 8 fixed-seed mismatch samples, against the 40 (snm and write margin) and 30
 (offset) of the sign-off rows, so these figures show the trend and not the sign-off statistic. The
@@ -195,24 +199,24 @@ latch are schematic; the leakage bench simulates the extracted array.
      - Standby leakage a bit (nA)
    * - ff_hot_low
      - 222.8 / 167.8
-     - 537.5 / 512.9
+     - 537.5 / 512.7
      - 14.23
      - -4.22
      - 0.475
    * - ff_cold_high
-     - 241.6 / 180.0
-     - 633.1 / 612.2
+     - 241.5 / 180.0
+     - 632.5 / 611.9
      - 14.40
      - -4.49
      - 0.039
    * - ff_cap_high
-     - 237.0 / 176.7
-     - 636.1 / 617.6
+     - 236.9 / 176.7
+     - 635.2 / 614.8
      - 14.40
      - -4.49
      - 0.039
    * - ss_cap_low
-     - 261.5 / 233.6
+     - 261.6 / 233.7
      - 483.3 / 540.4
      - 15.67
      - -3.87
