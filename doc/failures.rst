@@ -271,6 +271,19 @@ The macro transient costs twice its budget.
    at 2.7 ns with a timestep too small. The macro benches keep the 100 ps limit, and the row stays
    open.
 
+The macro bench's 100 ps step makes sense enable late.
+   Copies of the macro deck run for 15 ns at ss, -20 C, code 1 (first read, word 1, extracted
+   array) with step limits from 5 to 100 ps put sense enable at 3.25 ns (5 ps), 3.27 ns (10 ps),
+   3.36 ns (25 ps), 3.46 ns (50 ps) and 3.47 ns (100 ps) from the clk pin. The differential at
+   sense enable is 124.0, 125.4, 132.5, 139.4 and 142.0 mV, and dout settles at 3.61, 3.63, 3.71,
+   3.81 and 3.82 ns. Trapezoidal integration gives the same figures as gear at 10 ps and worse
+   ones at 100 ps (3.60 ns, 151.2 mV). Most of the error builds up in the delay line, whose many
+   edges each come out slow at a coarse step. With a truncation tolerance of 1 the 100 ps run gives
+   3.32 ns and 130.4 mV, at about twice the transient's cost. The sign-off benches keep the 100 ps
+   limit, because a finer one would multiply the CI's largest cost, so their access times are
+   about 0.2 ns pessimistic and their differentials about 18 mV optimistic at ss, -20 C. The
+   figures at 10 ps are recorded beside them.
+
 The kick benches spent their time on a fixed 5 ps step.
    The nwl bench took 105 s a run with a 5 ps step limit over 20.5 ns. A 20 ps or 50 ps limit at
    ngspice's default truncation tolerance ran in 23 to 32 s but raised the oxide by 2.8 to 3.8 mV,

@@ -81,32 +81,43 @@ pipeline.
 ## Access at ss
 
 The read of word 1 at ss, 1.08 V, -20 C, code 1, from the worst inner-node state, on the
-extracted array, with times from the clk pin. These times come from a 20 ns copy of the macro deck
-made before the wordline driver's larger kick and hold capacitors were merged, so the kick and the
-differential of the signed-off tree differ a little from them.
+extracted array, with times from the clk pin. These times come from a 15 ns copy of the macro deck
+of commit 6b6f30c with more probes and a 10 ps step limit (the sign-off benches use 100 ps, see
+below).
 
 | event | time (ns) |
 |---|---|
-| access latch set | 0.33 |
-| rd from the interface register | 0.46 |
-| predecode line settles | 0.65 |
-| precharge off | 0.77 |
-| replica of the address path ready | 0.80 |
-| wl_en rises | 0.98 |
-| sense start | 1.03 |
-| row select | 1.16 |
-| boost | 1.32 |
-| WL at 50% | 1.32 |
-| NWL at 50%, falling | 1.59 |
+| access latch set | 0.32 |
+| rd from the interface register | 0.45 |
+| predecode line settles | 0.62 |
+| precharge off | 0.73 |
+| replica of the address path ready | 0.77 |
+| wl_en rises | 0.95 |
+| sense start | 0.99 |
+| row select | 1.12 |
+| boost | 1.27 |
+| WL at 50% | 1.28 |
+| NWL at 50%, falling | 1.56 |
 | kick plate falls | 2.10 |
-| sense enable (differential 107 mV) | 3.47 |
-| dout0 settles | 3.83 |
-| output latches close | 4.08 |
-| wl_en falls | 4.28 |
-| WL falls | 5.26 |
+| sense enable (differential 125 mV on column 0) | 3.27 |
+| wl_en falls | 3.56 |
+| dout settles, last of 16 | 3.63 |
+| output latches close | 3.84 |
+| NWL back at 50% | 4.47 |
+| WL falls | 4.74 |
+| precharge on | 5.13 |
+| sense enable falls | 5.32 |
 
-Code 0 gives 75 mV at 3.41 ns and code 2 gives 139 mV at 4.24 ns in the same copy of the deck, so
-a code step is about 0.42 ns and 32 mV on this read.
+The step limit moves these times. The same copy of the deck at a 5 ps limit puts sense enable at
+3.25 ns (124.0 mV) and dout at 3.61 ns; at the sign-off benches' 100 ps limit it puts them at
+3.47 ns (142.0 mV) and 3.82 ns, so the access times in the results table are about 0.2 ns
+pessimistic and their differentials about 18 mV optimistic at ss, -20 C (the `macro_step` row of
+`signoff/pending`).
+
+The code above the production code, 2, was run only at the 100 ps limit, in copies of the macro
+deck of commit d1fdf10 with the trim code set to 2: 4.255 ns (184.8 mV) at ss, -20 C and 4.335 ns
+(280.1 mV) at ss, 85 C, over the 4.0 ns limit (the `access_sequence` row). It was not rerun at
+10 ps on the present timing block.
 
 ## Energy a cycle at tt
 
