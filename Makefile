@@ -73,7 +73,7 @@ crossings: setup
 	$(SIGNOFF) sim -j $(JOBS) --out build/crossings/blocks --samples 8 benches/crossings.toml \
 		nwl snm write_margin sa_offset leakage --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j $(JOBS) --out build/crossings/macro benches/crossings.toml macro \
-		--corner ff_hot_low,ss_cap_low
+		--corner ff_hot_low,ff_cap_high,ss_cap_low
 
 clean:
 	rm -rf build

@@ -145,13 +145,15 @@ with the MIM high, 1.32 V and -20 C (20 mV), the read current at ss devices with
 Read current spread
 -------------------
 
-Run::
+Run (commit d529d9a, with the bench's 10 ps step limit under a truncation tolerance of 1)::
 
-   signoff sim -j 2 benches/crossings.toml nwl --corner ss --samples 30
+   signoff sim -j 3 benches/crossings.toml nwl --corner ss --samples 30
 
 Thirty fixed-seed mismatch samples of the ``nwl`` bench at ss (MIM wcs, 1.08 V, -20 C), schematic,
-against mean minus 3 sigma of at least 3.5 uA. Samples 15 and 16 stopped at the transient's initial
-operating point (timestep too small), so the figures are from the other 28.
+against mean minus 3 sigma of at least 3.5 uA. Samples 15 and 16 stop at the transient's initial
+operating point with every node voltage not a number (timestep too small at the first node of an
+input buffer), so the figures are from the other 28. The cause of the invalid solution was not
+found.
 
 .. list-table::
    :header-rows: 1
@@ -162,12 +164,12 @@ operating point (timestep too small), so the figures are from the other 28.
      - Mean minus 3 sigma (uA)
      - Lowest sample (uA)
    * - 28 of 30
-     - 3.820
-     - 0.208
-     - 3.197
-     - 3.408
+     - 3.828
+     - 0.206
+     - 3.210
+     - 3.421
 
-The row is missed. Without mismatch the same point gives 4.00 uA, so the kick depth that the oxide
+The row is missed. Without mismatch the same point gives 4.02 uA, so the kick depth that the oxide
 row allows does not cover the mismatch of the access chain.
 
 Margins, offset and leakage
@@ -232,3 +234,62 @@ of eight samples has a standard error of about 5 mV, and the 30 samples of the s
 crossings the ratio runs from 8% (ff, 85 C) to 121% (ss, -20 C, where both cells leak under
 2 pA a bit).
 
+
+Macro
+-----
+
+Run (the macro part of ``make crossings``, commit d529d9a, with ff_cap_high run as two runs of
+its own, ``--at temp=-20`` and ``--at temp=85``)::
+
+   signoff sim -j 4 --out build/crossings/macro benches/crossings.toml macro \
+       --corner ff_hot_low,ff_cap_high,ss_cap_low
+
+The macro bench writes and reads the checkerboard and its inverse at 100 MHz at the production
+code, with the extracted array and the schematic periphery, at the 100 ps step limit of the
+sign-off runs. Its access-time row sweeps temperature at the crossing's supply, so each crossing
+ran at -20 and 85 C with its devices and capacitor corner. ff_cold_high is the sign-off ff corner
+at -20 C, which the CI run of the same commit gives as 1.573 ns and 368.2 mV with no read error,
+so it was not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Temperature (C)
+     - Read errors
+     - Access (ns)
+     - Differential at sense enable (mV)
+   * - ff_hot_low
+     - -20
+     - 0
+     - 2.306
+     - 219.8
+   * - ff_hot_low
+     - 85
+     - 0
+     - 2.365
+     - 272.2
+   * - ff_cap_high
+     - -20
+     - 0
+     - 1.574
+     - 380.8
+   * - ff_cap_high
+     - 85
+     - 0
+     - 1.708
+     - 392.9
+   * - ss_cap_low
+     - -20
+     - 0
+     - 3.829
+     - 129.0
+   * - ss_cap_low
+     - 85
+     - 0
+     - 3.883
+     - 202.4
+
+Every row holds (no read error, access at most 4.0 ns, differential at least 100 mV). The MIM low
+corner costs the slow read 12.6 mV at sense enable against the sign-off ss corner at -20 C
+(141.6 mV, MIM high), where the first cut read 96.3 mV.

@@ -172,11 +172,16 @@ The code above the production code misses 4.0 ns.
    reached only at about 3.45 ns and sense enable to dout takes 0.36 ns. The kick lands 0.77 ns
    after WL inside the wordline driver. This is not repaired.
 
-   On the signed-off tree (extracted array, larger kick capacitor, commit d1fdf10) a copy of the
+   On the tree of commit d1fdf10 (extracted array, larger kick capacitor) a copy of the
    macro deck with the trim code set to 2 reads without error in 4.255 ns with 184.8 mV at ss,
    -20 C, and in 4.335 ns with 280.1 mV at ss, 85 C, against 3.836 and 3.886 ns at code 1. A code
    step is about 0.42 to 0.45 ns here, so the code above the production code would need the read
    0.26 to 0.34 ns faster, or a step under about 0.12 ns. Neither is built.
+
+   After the read-end rework (commit d529d9a) code 2 reads in 4.244 ns with 186.2 mV at ss,
+   -20 C and 4.321 ns with 277.7 mV at ss, 85 C, against 3.824 and 3.867 ns at code 1 in the CI
+   run of the same commit. The rework ends the read sooner but does not bring sense enable
+   forward, so the code-2 access is unchanged within 15 ps.
 
 Sense-enable delay line
 -----------------------

@@ -36,19 +36,21 @@ periphery is not drawn.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 191402a (`.ci/run`, 8 cores,
+Every figure below comes from the clean-clone CI run of commit d529d9a (`.ci/run`, 8 cores,
 `signoff run -j 8 signoff/sourdine.toml`, verdict SIGNOFF OPEN). The array is the extracted drawn
 array in every macro, power, reset and leakage run, and the periphery is schematic; the block
 benches (nwl, snm, write_margin, sa_offset) are schematic with the extracted line loads lumped in
 the nwl bench. The production trim code is 1. The corners are those of the sign-off
 configuration: tt is 1.2 V, ss, sf and fs are 1.08 V, ff is 1.32 V, each at -20 and 85 C where a
-row sweeps temperature, and the nwl rows sweep 1.08 and 1.32 V as well.
+row sweeps temperature, and the nwl rows sweep 1.08 and 1.32 V as well. The macro, power and reset
+benches run with a 100 ps step limit, which makes their access times about 0.2 ns pessimistic and
+their differentials about 18 mV optimistic at ss (see below).
 
 | figure | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
 | read errors, checkerboard and inverse at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | macro, extracted array |
-| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.43 | 3.89 | 1.70 | 2.99 | 3.06 | macro, extracted array |
-| bitline differential at sense enable (mV) | at least 100 | 248 | 140 | 367 | 178 | 194 | macro, extracted array |
+| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.45 | 3.87 | 1.70 | 2.99 | 3.05 | macro, extracted array |
+| bitline differential at sense enable (mV) | at least 100 | 251 | 142 | 368 | 178 | 195 | macro, extracted array |
 | storage nodes unset at the first edge | 0 | 0 | | | | | macro and power |
 | standby leakage per bit (nA) | at most 1 | 0.016 | 0.002 | 0.566 | 0.007 | 0.005 | leakage, extracted array |
 | leakage against a 6T cell of equal sizes (%) | at most 30 (stretch) | 16.6 | | | | | leakage, extracted array |
@@ -57,26 +59,27 @@ row sweeps temperature, and the nwl rows sweep 1.08 and 1.32 V as well.
 | sense-amplifier offset sigma, 30 samples (mV) | at most 20 | 12.8 | 12.9 | 12.1 | | | sa_offset |
 | sense-amplifier mean offset, 30 samples (mV) | within 5 | -0.64 | -0.75 | -0.37 | | | sa_offset |
 | lowest NWL (V) | at most -0.2 | -0.254 | -0.267 | -0.240 | -0.251 | -0.256 | nwl |
-| gate-oxide voltage on NWL devices (V) | at most 1.65 | 1.628 | 1.642 | 1.613 | 1.625 | 1.630 | nwl |
-| one cell's read current (uA) | at least 3.5 | 6.52 | 4.00 | 9.94 | 6.34 | 6.78 | nwl |
-| supply power, alternating reads and writes (mW) | at most 0.3 | 0.381 (missed) | | | | | power, extracted array |
+| gate-oxide voltage on NWL devices (V) | at most 1.65 | 1.628 | 1.643 | 1.613 | 1.625 | 1.630 | nwl |
+| one cell's read current (uA) | at least 3.5 | 6.53 | 4.02 | 9.96 | 6.35 | 6.80 | nwl |
+| supply power, alternating reads and writes (mW) | at most 0.3 | 0.382 (missed) | | | | | power, extracted array |
 | bits changed by a reset during a write | 0 | 0 | 0 | 0 | | | reset, extracted array |
 | read errors after a 1 us clock stop | 0 | 0 | 0 | 0 | | | reset, extracted array |
 
 Each cell gives the worst of the runs at that corner. The planted circuit fault (the kick
-capacitor drawn at the hold capacitor's size) fails the oxide row in the same run, and the drawn
-array signs off with `SIGNOFF PASS array: 6 passed` (DRC clean, LVS matched, extracted leakage
-0.566 nA per bit at ff, and the planted layout fault caught by DRC and by the own latch-up check).
+capacitor drawn at the hold capacitor's size) fails the oxide row in the same run (1.745 V at ss,
+1.32 V, -20 C), and the drawn array signs off with `SIGNOFF PASS array: 6 passed` (DRC clean, LVS
+matched, extracted leakage 0.566 nA per bit at ff, and the planted layout fault caught by DRC and
+by the own latch-up check).
 
 The stretch row of 3.0 ns is missed at ss and fs. Outside sign-off, the 30-sample read-current
-spread at ss, 1.08 V, -20 C gives a mean of 3.820 uA and a sigma of 0.208 uA (28 samples), so
-the mean minus 3 sigma of 3.197 uA is under 3.5 uA; `doc/crossings.rst` holds the NWL figures at
-the crossings.
+spread at ss, 1.08 V, -20 C gives a mean minus 3 sigma under 3.5 uA (`doc/crossings.rst`), which
+also holds the figures of every bench at the crossings.
 
-One macro transient at ss on the extracted array took 788 CPU seconds (13.1 minutes, the ss run
-at 85 C before the delay-line rework, on a shared machine), against a plan of 6 minutes. The clean-clone CI run of 191402a took 53.5 minutes on
-8 cores; its CPU total was not printed, because the report of `.ci/run` read `times` in a
-pipeline.
+The clean-clone CI run of d529d9a took 51.8 minutes on 8 cores and 334.7 CPU minutes, against a
+target of 30 minutes and 200 CPU minutes. The eleven macro transients cost the most: the ss runs
+took 15.9 minutes (-20 C) and 15.3 minutes (85 C) of wall time each, on a machine with more runs
+than cores, against a plan of 6 CPU minutes. Macro runs of the same tree outside CI (the code-2
+and crossing runs, four to eight at once on 8 cores) took 12.6 to 15.7 CPU minutes each.
 
 ## Access at ss
 
@@ -114,10 +117,11 @@ The step limit moves these times. The same copy of the deck at a 5 ps limit puts
 pessimistic and their differentials about 18 mV optimistic at ss, -20 C (the `macro_step` row of
 `signoff/pending`).
 
-The code above the production code, 2, was run only at the 100 ps limit, in copies of the macro
-deck of commit d1fdf10 with the trim code set to 2: 4.255 ns (184.8 mV) at ss, -20 C and 4.335 ns
-(280.1 mV) at ss, 85 C, over the 4.0 ns limit (the `access_sequence` row). It was not rerun at
-10 ps on the present timing block.
+The code above the production code, 2, was run only at the 100 ps limit, in a copy of the tree of
+commit d529d9a with the trim code set to 2 (`signoff sim signoff/sourdine.toml macro --corner ss`):
+4.244 ns (186.2 mV) at ss, -20 C and 4.321 ns (277.7 mV) at ss, 85 C, over the 4.0 ns limit (the
+`access_sequence` row of `signoff/pending`). With the step bias above it would still read in about
+4.0 ns at -20 C. It was not run at 10 ps.
 
 ## Energy a cycle at tt
 
@@ -127,18 +131,18 @@ The power bench gives each block group its own supply. The split below is from t
 
 | group | energy a cycle (pJ) |
 |---|---|
-| timing | 0.722 |
-| row drivers | 0.708 |
-| precharge | 0.680 |
+| timing | 0.754 |
+| row drivers | 0.709 |
+| precharge | 0.643 |
 | interface registers | 0.610 |
-| output latches and pin drivers | 0.506 |
-| delay line | 0.222 |
+| output latches and pin drivers | 0.515 |
+| delay line | 0.227 |
 | decoder | 0.103 |
 | clock buffer | 0.097 |
-| write drivers | 0.079 |
-| sense amplifiers | 0.066 |
+| write drivers | 0.076 |
+| sense amplifiers | 0.071 |
 | array | 0.018 |
-| all | 3.811 |
+| all | 3.823 |
 
 ## Array layout
 
