@@ -250,8 +250,14 @@ stand-ins built to the architecture, and its figures are orders of magnitude.
        a ce-low cycle or the access after an idle cycle is dropped.
      - margin (breaks with extracted rd and wr wires)
      - Not repaired. The idle clear should come from a later replica tap or from a flop.
-     - Pending row ``replica_race``. A macro pattern with ce-low cycles between accesses is not
-       run yet.
+     - Pending row ``replica_race``. No sign-off pattern has ce-low cycles. Copies of the macro
+       deck of commit d529d9a (extracted array, 10 ps step, 27 ns) with a read at the first
+       edge, ce low at the second and a write at the third ran at ss and ff, -20 and 85 C. The
+       replica's last stage rises 31 to 64 ps before the registered access signal falls on the
+       ce-low cycle, and from 6 ps before to 10 ps after idle falls on the accesses after reset and
+       after the idle cycle. Gate delay filters both overlaps: ``ready`` peaks at 4 to 14 mV and
+       wl_en stays low on the ce-low cycle, and both accesses run, so the race holds there with
+       a margin that was not measured.
    * - v3
      - ``ready`` glitches to 0.03 to 0.26 V on a ce-low cycle after a read.
      - margin

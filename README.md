@@ -76,7 +76,8 @@ spread at ss, 1.08 V, -20 C gives a mean minus 3 sigma under 3.5 uA (`doc/crossi
 also holds the figures of every bench at the crossings.
 
 The clean-clone CI run of d529d9a took 51.8 minutes on 8 cores and 334.7 CPU minutes, against a
-target of 30 minutes and 200 CPU minutes. The eleven macro transients cost the most: the ss runs
+target of 30 minutes and 200 CPU minutes. The clean-clone run of the next commit, a5d0a2f, which
+changed only documents, gave the same figures in 52.2 minutes and 336.4 CPU minutes. The eleven macro transients cost the most: the ss runs
 took 15.9 minutes (-20 C) and 15.3 minutes (85 C) of wall time each, on a machine with more runs
 than cores, against a plan of 6 CPU minutes. Macro runs of the same tree outside CI (the code-2
 and crossing runs, four to eight at once on 8 cores) took 12.6 to 15.7 CPU minutes each.
