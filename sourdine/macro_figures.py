@@ -16,7 +16,7 @@ BITS = 16
 WORDS = 16
 SAMPLE_BEFORE_EDGE = 0.1e-9
 # storage nodes of the extracted array (xarray.xr0c0_q)
-STORAGE_NODE = re.compile(r"xarray\.xr\d+c\d+_(q|qb)$")
+STORAGE_NODE = re.compile(r"xarray\.xr(\d+)c(\d+)_(q|qb)$")
 GROUP_SUPPLY = re.compile(r"i\(vsupply_(\w+)\)$")
 
 
@@ -42,7 +42,7 @@ def load_pattern(path):
             try:
                 if kind == "background":
                     pattern.background[int(row[2])] = int(row[3], 16)
-                elif kind in ("read", "write", "idle"):
+                elif kind in ("read", "write", "idle", "abort"):
                     pattern.cycles.append((kind, int(row[2])))
                 elif kind == "pause":
                     pattern.pauses[int(row[1])] = float(row[3]) * 1e-9
@@ -89,12 +89,13 @@ def read_figures(table, pattern, vdd, bits=BITS, bitlines=True, cycles=None):
         start = edges[cycle]
         end = edges[cycle + 1] if cycle + 1 < len(edges) else pattern.end
         sample = end - SAMPLE_BEFORE_EDGE
+        wrong = 0
         for bit in range(bits):
             dout = vector(table, f"dout{bit}")
             expected = (value >> bit) & 1
             level = value_at(time, dout, sample)
             if not (level > 0.8 * vdd if expected else level < 0.2 * vdd):
-                errors += 1
+                wrong += 1
                 continue
             if (value_at(time, dout, start) > vdd / 2) != bool(expected):
                 times = crossings(time, dout, vdd / 2, 1 if expected else -1)
@@ -103,15 +104,19 @@ def read_figures(table, pattern, vdd, bits=BITS, bitlines=True, cycles=None):
                     access.append(times[-1] - start)
         sense = crossings(time, vector(table, "xram.sae"), vdd / 2, 1)
         sense = sense[(sense > start) & (sense < end)]
-        if not len(sense):
+        if not len(sense) and pattern.cycles[cycle][0] != "abort":
+            # a read that never sensed has no bit of its own, whatever dout holds
             unsensed += 1
+            errors += bits
             continue
-        if not bitlines:
+        errors += wrong
+        if not bitlines or not len(sense):
             continue
         for bit in range(bits):
             bl = value_at(time, vector(table, f"xram.bl{bit}"), sense[0])
             blb = value_at(time, vector(table, f"xram.blb{bit}"), sense[0])
-            differential.append(abs(bl - blb))
+            # signed by the stored bit: a stored 1 discharges blb, a stored 0 bl
+            differential.append(bl - blb if (value >> bit) & 1 else blb - bl)
     return {
         "read_errors": errors,
         "access": max(access) if access else None,
@@ -120,12 +125,25 @@ def read_figures(table, pattern, vdd, bits=BITS, bitlines=True, cycles=None):
     }
 
 
-def unset_nodes(raw, vdd, expected_count=2 * WORDS * BITS):
-    """Storage nodes between 20% and 80% of vdd at the last point of the raw file."""
-    nodes = [name for name in raw if STORAGE_NODE.search(name)]
-    if len(nodes) != expected_count:
-        raise WaveformError(f"{len(nodes)} storage nodes in the raw file, expected {expected_count}")
-    return sum(1 for name in nodes if 0.2 * vdd < raw[name][-1] < 0.8 * vdd)
+def unset_nodes(raw, vdd, background):
+    """Storage nodes at the last point of the raw file that lie between 20% and 80% of vdd or on
+    the other side from the background word that the .ic lines stored (a bit of 1 has q high)."""
+    nodes = {}
+    for name in raw:
+        match = STORAGE_NODE.search(name)
+        if match:
+            nodes[name] = (int(match.group(1)), int(match.group(2)), match.group(3))
+    if len(nodes) != 2 * WORDS * BITS:
+        raise WaveformError(f"{len(nodes)} storage nodes in the raw file, expected {2 * WORDS * BITS}")
+    if sorted(background) != list(range(WORDS)):
+        raise WaveformError("the background does not give every word")
+    count = 0
+    for name, (row, column, side) in nodes.items():
+        level = raw[name][-1]
+        high = bool((background[row] >> column) & 1) == (side == "q")
+        if 0.2 * vdd < level < 0.8 * vdd or (level > vdd / 2) != high:
+            count += 1
+    return count
 
 
 def cycle_window(table, pattern, vdd):
@@ -188,16 +206,25 @@ def main(argv=None):
     table = read_table(arguments.directory / "waves.txt")
     vdd = arguments.vdd
     if bench == "reset":
-        # reads after the first clock stop count apart, as reads after a long idle
+        # reads up to a read cut by reset check the write's reset, the cut read and those up to the
+        # first clock stop check the read's reset, and reads after the stop count as reads after a
+        # long idle
         stop = min(pattern.pauses, default=len(pattern.cycles))
-        before = read_figures(table, pattern, vdd, bitlines=False, cycles=range(stop))
+        aborts = [index for index, (kind, _) in enumerate(pattern.cycles) if kind == "abort"]
+        abort = min(aborts, default=stop)
+        if abort > stop:
+            raise WaveformError("the read cut by reset comes after the clock stop")
+        before = read_figures(table, pattern, vdd, bitlines=False, cycles=range(abort))
         print(f"corrupted_bits = {before['read_errors']}")
+        if aborts:
+            cut = read_figures(table, pattern, vdd, bitlines=False, cycles=range(abort, stop))
+            print(f"abort_read_errors = {cut['read_errors']}")
         if pattern.pauses:
             after = read_figures(table, pattern, vdd, bitlines=False, cycles=range(stop, len(pattern.cycles)))
             print(f"idle_read_errors = {after['read_errors']}")
         return 0
     figures = read_figures(table, pattern, vdd, bitlines=bench == "macro")
-    print(f"unset_nodes = {unset_nodes(read_raw(arguments.directory / 'first_edge.raw'), vdd)}")
+    print(f"unset_nodes = {unset_nodes(read_raw(arguments.directory / 'first_edge.raw'), vdd, pattern.background)}")
     print(f"read_errors = {figures['read_errors']}")
     if bench == "power":
         energies = group_energies(table, pattern, vdd)

@@ -92,6 +92,24 @@ def test_missing_sense_enable_is_reported():
     assert read_figures(table, pattern, VDD, bits=2)["unsensed_reads"] == 2
 
 
+def test_read_without_sense_enable_counts_every_bit_wrong():
+    # dout already holds the expected word, but no sense enable rose in the second read
+    table, pattern = synthetic([0b01, 0b01])
+    sae = table["xram.sae"]
+    table["xram.sae"] = np.where(table["time"] > 15e-9, 0.0, sae)
+    figures = read_figures(table, pattern, VDD, bits=2)
+    assert figures["unsensed_reads"] == 1
+    assert figures["read_errors"] == 2
+
+
+def test_differential_is_signed_by_the_stored_bit():
+    table, pattern = synthetic([0b01, 0b10])
+    assert read_figures(table, pattern, VDD, bits=2)["bl_diff"] == pytest.approx(0.075, abs=2e-3)
+    # column 1 reversed: its bitlines split the wrong way in every read
+    table["xram.bl1"], table["xram.blb1"] = table["xram.blb1"].copy(), table["xram.bl1"].copy()
+    assert read_figures(table, pattern, VDD, bits=2)["bl_diff"] == pytest.approx(-0.125, abs=2e-3)
+
+
 def test_too_few_clock_edges_fail():
     table, pattern = synthetic([0b01, 0b10])
     pattern.cycles.append(("read", 0))
@@ -100,16 +118,42 @@ def test_too_few_clock_edges_fail():
         read_figures(table, pattern, VDD, bits=2)
 
 
-def test_unset_nodes_counts_only_midrail_storage_nodes():
-    raw = {f"xram.xarray.xr{r}c{c}_{side}": np.array([VDD / 2, VDD if side == "q" else 0.0])
-           for r in range(16) for c in range(16) for side in ("q", "qb")}
-    assert unset_nodes(raw, VDD) == 0
+def stored(background):
+    """Storage nodes at their rails for a background, a bit of 1 having q high."""
+    raw = {}
+    for r in range(16):
+        for c in range(16):
+            one = (background[r] >> c) & 1
+            raw[f"xram.xarray.xr{r}c{c}_q"] = np.array([VDD / 2, VDD if one else 0.0])
+            raw[f"xram.xarray.xr{r}c{c}_qb"] = np.array([VDD / 2, 0.0 if one else VDD])
+    return raw
+
+
+def test_unset_nodes_counts_midrail_storage_nodes():
+    background = {word: 0x5555 if word % 2 else 0xAAAA for word in range(16)}
+    raw = stored(background)
+    assert unset_nodes(raw, VDD, background) == 0
     raw["xram.xarray.xr3c4_q"] = np.array([0.0, 0.5])
     raw["xram.xarray.xr3c4_a"] = np.array([0.0, 0.5])
-    assert unset_nodes(raw, VDD) == 1
+    assert unset_nodes(raw, VDD, background) == 1
     del raw["xram.xarray.xr0c0_qb"]
     with pytest.raises(WaveformError):
-        unset_nodes(raw, VDD)
+        unset_nodes(raw, VDD, background)
+
+
+def test_unset_nodes_counts_a_flipped_cell():
+    background = {word: 0x5555 if word % 2 else 0xAAAA for word in range(16)}
+    raw = stored(background)
+    # word 1 bit 0 is stored as 1; flip it to a clean 0
+    raw["xram.xarray.xr1c0_q"] = np.array([VDD, 0.0])
+    raw["xram.xarray.xr1c0_qb"] = np.array([0.0, VDD])
+    assert unset_nodes(raw, VDD, background) == 2
+    # the same rails judged against the other background are all flipped but that cell
+    inverse = {word: value ^ 0xFFFF for word, value in background.items()}
+    assert unset_nodes(raw, VDD, inverse) == 2 * 16 * 16 - 2
+    del inverse[15]
+    with pytest.raises(WaveformError, match="background"):
+        unset_nodes(raw, VDD, inverse)
 
 
 def test_average_power_of_known_currents():
@@ -229,22 +273,14 @@ def test_pause_rows_are_read_and_bad_ones_fail(tmp_path):
 
 def test_reset_reads_after_the_stop_count_apart(tmp_path, capsys):
     table, _ = synthetic([0b01, 0b10, 0b01], bits=16)
-    lines = [" ".join(["time"] + [name for name in table if name != "time"])]
-    for index in range(0, len(table["time"]), 10):
-        lines.append(" ".join(f"{table[name][index]:.6e}" for name in ["time"] + [n for n in table if n != "time"]))
-    (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
-    pattern_file = tmp_path / "reset_pattern.csv"
-    pattern_file.write_text("kind,cycle,word,value\nread,0,0,\nread,1,0,\nread,2,0,\npause,2,,0\n"
-                            "expect,0,0,0x0001\nexpect,1,0,0x0001\nexpect,2,0,0x0001\n"
-                            f"end_ns,,,{table['time'][-1] * 1e9:.3f}\n")
-    main(["--reset", "--directory", str(tmp_path), "--vdd", str(VDD), "--pattern", str(pattern_file)])
-    out = capsys.readouterr().out
+    rows = ("read,0,0,\nread,1,0,\nread,2,0,\npause,2,,0\n"
+            "expect,0,0,0x0001\nexpect,1,0,0x0001\nexpect,2,0,0x0001\n")
+    out = reset_figures(tmp_path, capsys, table, rows)
     assert "corrupted_bits = 2" in out
     assert "idle_read_errors = 0" in out
-    pattern_file.write_text(pattern_file.read_text().replace("expect,2,0,0x0001", "expect,2,0,0x0002")
-                            .replace("expect,1,0,0x0001", "expect,1,0,0x0002"))
-    main(["--reset", "--directory", str(tmp_path), "--vdd", str(VDD), "--pattern", str(pattern_file)])
-    out = capsys.readouterr().out
+    assert "abort_read_errors" not in out
+    out = reset_figures(tmp_path, capsys, table, rows.replace("expect,2,0,0x0001", "expect,2,0,0x0002")
+                        .replace("expect,1,0,0x0001", "expect,1,0,0x0002"))
     assert "corrupted_bits = 0" in out
     assert "idle_read_errors = 2" in out
 
@@ -278,3 +314,55 @@ def test_group_energies_refuse_a_stop_in_the_first_period():
     table["i(vsupply_array)"] = np.full_like(table["time"], -10e-6)
     with pytest.raises(WaveformError, match="first clock period"):
         group_energies(table, pattern, VDD)
+
+
+def write_waves(tmp_path, table):
+    names = ["time"] + [name for name in table if name != "time"]
+    lines = [" ".join(names)]
+    for index in range(0, len(table["time"]), 10):
+        lines.append(" ".join(f"{table[name][index]:.6e}" for name in names))
+    (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
+
+
+def reset_figures(tmp_path, capsys, table, rows):
+    pattern_file = tmp_path / "reset_pattern.csv"
+    pattern_file.write_text("kind,cycle,word,value\n" + rows + f"end_ns,,,{table['time'][-1] * 1e9:.3f}\n")
+    write_waves(tmp_path, table)
+    main(["--reset", "--directory", str(tmp_path), "--vdd", str(VDD), "--pattern", str(pattern_file)])
+    return capsys.readouterr().out
+
+
+ABORT_ROWS = ("read,0,0,\nabort,1,0,\nread,2,0,\nread,3,0,\npause,3,,0\n"
+              "expect,0,0,0x0001\nexpect,1,0,0x0000\nexpect,2,0,0x0001\nexpect,3,0,0x0001\n")
+
+
+def test_read_cut_by_reset_counts_apart(tmp_path, capsys):
+    table, _ = synthetic([0b01, 0b00, 0b01, 0b01], bits=16)
+    out = reset_figures(tmp_path, capsys, table, ABORT_ROWS)
+    assert "corrupted_bits = 0" in out
+    assert "abort_read_errors = 0" in out
+    assert "idle_read_errors = 0" in out
+    # dout took the cut read's bit
+    table, _ = synthetic([0b01, 0b01, 0b01, 0b01], bits=16)
+    out = reset_figures(tmp_path, capsys, table, ABORT_ROWS)
+    assert "corrupted_bits = 0" in out
+    assert "abort_read_errors = 1" in out
+    assert "idle_read_errors = 0" in out
+
+
+def test_read_cut_before_sense_enable_is_not_unsensed(tmp_path, capsys):
+    table, _ = synthetic([0b01, 0b00, 0b01, 0b01], bits=16)
+    table["xram.sae"] = np.where((table["time"] > 15e-9) & (table["time"] < 25e-9), 0.0, table["xram.sae"])
+    out = reset_figures(tmp_path, capsys, table, ABORT_ROWS)
+    assert "abort_read_errors = 0" in out
+    # the read after it still needs its own sense enable
+    table["xram.sae"] = np.where((table["time"] > 15e-9) & (table["time"] < 35e-9), 0.0, table["xram.sae"])
+    out = reset_figures(tmp_path, capsys, table, ABORT_ROWS)
+    assert "abort_read_errors = 16" in out
+
+
+def test_read_cut_after_the_stop_fails(tmp_path, capsys):
+    table, _ = synthetic([0b01, 0b00, 0b01, 0b01], bits=16)
+    rows = ABORT_ROWS.replace("pause,3,,0", "pause,1,,0")
+    with pytest.raises(WaveformError, match="after the clock stop"):
+        reset_figures(tmp_path, capsys, table, rows.replace("abort,1,0,", "read,1,0,").replace("read,2,0,", "abort,2,0,"))
