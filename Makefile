@@ -37,10 +37,12 @@ $(GDS): setup layout/array.py
 layout-rules: setup $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 
-# extracted line capacitance against the first cut's estimates
+# extracted line capacitance against the first cut's estimates, and the committed line loads of
+# the block benches, which must equal what the extraction gives now
 wire-caps: $(GDS)
 	$(SIGNOFF) extract signoff/array.toml array
-	$(PYTHON) layout/wire_caps.py build/extracted/array.spice
+	$(PYTHON) layout/wire_caps.py build/extracted/array.spice --include benches/line_wire.inc
+	git diff --exit-code -- benches/line_wire.inc
 
 # the bit cell and a corner of the array, for doc/layout.rst
 pictures: $(GDS)

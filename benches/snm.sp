@@ -32,9 +32,10 @@ xrow12 row_bl row_blb wl_row nwl_row vdd 0 bitcell
 xrow13 row_bl row_blb wl_row nwl_row vdd 0 bitcell
 xrow14 row_bl row_blb wl_row nwl_row vdd 0 bitcell
 xrow15 row_bl row_blb wl_row nwl_row vdd 0 bitcell
-* row wire as in the array estimate, 16 segments of 0.8 fF (wl) and 0.72 fF (nwl)
-cwl_row wl_row 0 12.8f
-cnwl_row nwl_row 0 11.52f
+* row wire, the largest of the extracted array
+.include $ROOT/benches/line_wire.inc
+cwl_row wl_row 0 {wl_wire}
+cnwl_row nwl_row 0 {nwl_wire}
 .ic v(xrow0.q)={vdd} v(xrow0.qb)=0 v(xrow1.q)=0 v(xrow1.qb)={vdd}
 .ic v(xrow2.q)={vdd} v(xrow2.qb)=0 v(xrow3.q)=0 v(xrow3.qb)={vdd}
 .ic v(xrow4.q)={vdd} v(xrow4.qb)=0 v(xrow5.q)=0 v(xrow5.qb)={vdd}

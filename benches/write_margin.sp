@@ -32,9 +32,10 @@ xrow12 row_bl row_blb wl_row nwl_row vdd 0 bitcell
 xrow13 row_bl row_blb wl_row nwl_row vdd 0 bitcell
 xrow14 row_bl row_blb wl_row nwl_row vdd 0 bitcell
 xrow15 row_bl row_blb wl_row nwl_row vdd 0 bitcell
-* row wire as in the array estimate, 16 segments of 0.8 fF (wl) and 0.72 fF (nwl)
-cwl_row wl_row 0 12.8f
-cnwl_row nwl_row 0 11.52f
+* row wire, the largest of the extracted array
+.include $ROOT/benches/line_wire.inc
+cwl_row wl_row 0 {wl_wire}
+cnwl_row nwl_row 0 {nwl_wire}
 .ic v(xrow0.q)={vdd} v(xrow0.qb)=0 v(xrow1.q)=0 v(xrow1.qb)={vdd}
 .ic v(xrow2.q)={vdd} v(xrow2.qb)=0 v(xrow3.q)=0 v(xrow3.qb)={vdd}
 .ic v(xrow4.q)={vdd} v(xrow4.qb)=0 v(xrow5.q)=0 v(xrow5.qb)={vdd}
@@ -74,10 +75,16 @@ save v(xcell.q) v(xcell.qb) v(bl) v(nwl)
 tran 0.5n 210n
 meas tran nwl_used_v find v(nwl) at=0
 
-* the highest bl level with q below qb; zero if the cell never flips or did not start at 1
+* the highest bl level with q below qb; zero if the cell never flips, or if it no longer holds
+* its 1 when the ramp starts, since a cell that flips with both bitlines at vdd has no margin
 let flipped = v(xcell.q) lt v(xcell.qb)
-let started = v(xcell.q)[0] gt v(xcell.qb)[0]
-let write_margin_mv = vecmax(flipped * v(bl)) * started * 1000
+meas tran q_at_ramp find v(xcell.q) at=10n
+meas tran qb_at_ramp find v(xcell.qb) at=10n
+let held = q_at_ramp gt qb_at_ramp
+if held = 0
+  echo "write_margin: the cell lost its 1 before the ramp"
+end
+let write_margin_mv = vecmax(flipped * v(bl)) * held * 1000
 echo "write_margin_mv = $&write_margin_mv"
 .endc
 
