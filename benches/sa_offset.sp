@@ -15,16 +15,18 @@ rblb blb_source blb 10k
 cbl bl vss 30f
 cblb blb vss 30f
 
-* sense enable, latch enable and reset through kit buffers
+* restore, development window, sense enable and reset through kit buffers, in the macro's order
+vrestore restore_source 0 pwl(0 0 0.4n 0 0.45n {vdd} 8.2n {vdd} 8.25n 0)
+vdevelop develop_source 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0 7.5n 0 7.55n {vdd})
 vsae sae_source 0 pwl(0 0 3n 0 3.05n {vdd} 8n {vdd} 8.05n 0)
-vle le_source 0 pwl(0 0 3n 0 3.05n {vdd} 7.5n {vdd} 7.55n 0)
 vrst rst_source 0 pwl(0 0 0.2n 0 0.25n {vdd})
+xbrestore restore_n restore_source vbench vss sg13g2_buf_2
+xbdevelop develop_n develop_source vbench vss sg13g2_buf_2
 xbsae sae sae_source vbench vss sg13g2_buf_2
-xble le le_source vbench vss sg13g2_buf_2
 xbrst rst_n rst_source vbench vss sg13g2_buf_2
 
-xsense bl blb sae q qb vdd vss sense_amp
-xlatch q qb le rst_n dout vdd vss output_latch
+xsense bl blb sae develop_n restore_n q qb vdd vss sense_amp
+xlatch q qb rst_n dout vdd vss output_latch
 
 * pin load
 xpin pin dout vbench vss sg13g2_buf_2
@@ -58,7 +60,7 @@ while step < 14
   alterparam dv = $&mid
   reset
   destroy all
-  tran 5p 7.95n
+  tran 5p 8.6n
 
   * a failed measure leaves its negative placeholder, which reads as unresolved
   let vq = -1
@@ -67,8 +69,8 @@ while step < 14
   let vsupply = -1
   meas tran vq find v(q) at=7.4n
   meas tran vqb find v(qb) at=7.4n
-  meas tran vdout find v(dout) at=7.9n
-  meas tran vsupply find v(vdd) at=7.9n
+  meas tran vdout find v(dout) at=8.55n
+  meas tran vsupply find v(vdd) at=8.55n
   let reads_one = 0
   let reads_one = vdout gt 0.5 * vsupply
   let step_valid = 0

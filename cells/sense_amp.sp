@@ -1,8 +1,16 @@
-.subckt sense_amp bl blb sae q qb vdd vss
+.subckt sense_amp bl blb sae develop_n restore_n q qb vdd vss
 
-* isolation
-xpiso_bl q sae bl vdd sg13_lv_pmos w=1u l=0.13u $ q tracks bl during development and opens early on sae
-xpiso_blb qb sae blb vdd sg13_lv_pmos w=1u l=0.13u $ as bl
+* isolation, open only while a read develops and sae is low
+* the sae device sits on the q side, so the cut at the sae edge leaves q with its own load alone
+xpdev_bl bl_mid develop_n bl vdd sg13_lv_pmos w=1.5u l=0.13u $ two in series, each twice the old single device
+xpiso_bl q sae bl_mid vdd sg13_lv_pmos w=1.5u l=0.13u $ as the develop device
+xpdev_blb blb_mid develop_n blb vdd sg13_lv_pmos w=1.5u l=0.13u $ as bl
+xpiso_blb qb sae blb_mid vdd sg13_lv_pmos w=1.5u l=0.13u $ as bl
+
+* restore
+xprst_q q restore_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ q from 0 to vdd within the precharge
+xprst_qb qb restore_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ as q
+xpeq q restore_n qb vdd sg13_lv_pmos w=0.3u l=0.13u $ equal before either reaches vdd
 
 * cross-coupled pair
 xnq q qb tail vss sg13_lv_nmos w=1.5u l=0.2u $ 0.3 um2 for about 13 mV offset sigma, 0.2 um for a lower threshold than 0.13 um
