@@ -32,6 +32,10 @@ xlatch q qb rst_n dout vdd vss output_latch
 xpin pin dout vbench vss sg13g2_buf_2
 cpin dout vss 10f
 
+* the kit's devices leave the step control idle unless the charge tolerance is tiny
+* with it a 50 ps limit gives the offsets of a 5 ps step within 0.15 mV
+.option chgtol=1e-16 trtol=1
+
 .control
 set num_threads=1
 save v(q) v(qb) v(dout) v(vdd)
@@ -60,7 +64,7 @@ while step < 14
   alterparam dv = $&mid
   reset
   destroy all
-  tran 5p 8.6n
+  tran 50p 8.6n
 
   * a failed measure leaves its negative placeholder, which reads as unresolved
   let vq = -1
