@@ -2,10 +2,10 @@
 
 * input inverters
 * the amplifier sees only these gates, whose state follows q and qb alone, so its load never depends on dout
-xpq q_n q vdd vdd sg13_lv_pmos w=1u l=0.13u $ fast rise into the pin pull-down
-xnq q_n q vss vss sg13_lv_nmos w=0.3u l=0.13u $ small load on the amplifier
-xpqb qb_n qb vdd vdd sg13_lv_pmos w=1u l=0.13u $ as q
-xnqb qb_n qb vss vss sg13_lv_nmos w=0.3u l=0.13u $ as q
+xpq q_n q vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ trips low, so the common-mode dip of a slow decision seldom drives both halves
+xnq q_n q vss vss sg13_lv_nmos w=0.5u l=0.13u $ as the pmos
+xpqb qb_n qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as q
+xnqb qb_n qb vss vss sg13_lv_nmos w=0.5u l=0.13u $ as q
 
 * reset
 xprst rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ one gate load
