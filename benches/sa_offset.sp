@@ -33,7 +33,7 @@ xpin pin dout vbench vss sg13g2_buf_2
 cpin dout vss 10f
 
 * the kit's devices leave the step control idle unless the charge tolerance is tiny
-* with it a 50 ps limit gives the offsets of a 5 ps step within 0.15 mV
+* with it a 50 ps limit gives the offsets of a 5 ps step within 0.2 mV
 .option chgtol=1e-16 trtol=1
 
 .control
