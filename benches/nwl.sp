@@ -9,16 +9,22 @@ vbench vdd_bench 0 {vdd}
 
 * address 0: the row is written with 0s at 1 ns and read at 6 ns, then written with 1s at 11 ns
 * and read at 16 ns
+* two aborted accesses follow: a write of 0s whose sel falls about 0.3 ns after the kick at ss, 1.08 V,
+* -20 C (later at every other corner), and a read whose boost stays low, so that sel falls before the kick
 va a_in 0 0
 vwl_en wl_en_in 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd} 9n {vdd} 9.05n 0
-+ 11n 0 11.05n {vdd} 14n {vdd} 14.05n 0 16n 0 16.05n {vdd} 19n {vdd} 19.05n 0)
++ 11n 0 11.05n {vdd} 14n {vdd} 14.05n 0 16n 0 16.05n {vdd} 19n {vdd} 19.05n 0
++ 20.6n 0 20.65n {vdd} 21.7n {vdd} 21.75n 0 22.9n 0 22.95n {vdd} 23.9n {vdd} 23.95n 0)
 vboost boost_in 0 pwl(0 0 {1n+gap} 0 {1.05n+gap} {vdd} 4n {vdd} 4.05n 0 {6n+gap} 0 {6.05n+gap} {vdd} 9n {vdd} 9.05n 0
-+ {11n+gap} 0 {11.05n+gap} {vdd} 14n {vdd} 14.05n 0 {16n+gap} 0 {16.05n+gap} {vdd} 19n {vdd} 19.05n 0)
-vwd_en wd_en_in 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)
++ {11n+gap} 0 {11.05n+gap} {vdd} 14n {vdd} 14.05n 0 {16n+gap} 0 {16.05n+gap} {vdd} 19n {vdd} 19.05n 0
++ {20.6n+gap} 0 {20.65n+gap} {vdd} 21.7n {vdd} 21.75n 0)
+vwd_en wd_en_in 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0 20.6n 0 20.65n {vdd} 21.7n {vdd} 21.75n 0)
 vwdb_en wdb_en_in 0 pwl(0 0 11n 0 11.05n {vdd} 14n {vdd} 14.05n 0)
 vpch pch_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 4.6n {vdd} 4.65n 0 5.8n 0 5.85n {vdd} 9.6n {vdd} 9.65n 0
-+ 10.8n 0 10.85n {vdd} 14.6n {vdd} 14.65n 0 15.8n 0 15.85n {vdd} 19.6n {vdd} 19.65n 0)
-vpch_held pch_held_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 4.6n {vdd} 4.65n 0 10.8n 0 10.85n {vdd} 14.6n {vdd} 14.65n 0)
++ 10.8n 0 10.85n {vdd} 14.6n {vdd} 14.65n 0 15.8n 0 15.85n {vdd} 19.6n {vdd} 19.65n 0
++ 20.4n 0 20.45n {vdd} 22.3n {vdd} 22.35n 0 22.7n 0 22.75n {vdd} 24.5n {vdd} 24.55n 0)
+vpch_held pch_held_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 4.6n {vdd} 4.65n 0 10.8n 0 10.85n {vdd} 14.6n {vdd} 14.65n 0
++ 20.4n 0 20.45n {vdd} 22.3n {vdd} 22.35n 0 22.7n 0 22.75n {vdd} 24.5n {vdd} 24.55n 0)
 
 * bench drivers
 xbuf_a a a_in vdd_bench 0 sg13g2_buf_2
@@ -118,23 +124,29 @@ xcell15 bl15 blb15 wl nwl vdd 0 bitcell
 .ic v(xcell14.q)={vdd} v(xcell14.qb)=0 v(xcell15.q)={vdd} v(xcell15.qb)=0
 
 * a truncation tolerance seven times tighter than ngspice's default (trtol 1 against 7) lets the
-* step grow to 10 ps away from the kicks; against a fixed 5 ps step the oxide moves up by at most
-* 0.6 mV, the NWL level by at most 0.6 mV and the read current by at most 0.5 % (ss at 1.32 V and
-* 1.08 V, -20 C, with the MIM high and low; ff at 1.08 V, 85 C), at 50 to 64 s against 105 s CPU
+* step grow to 10 ps away from the kicks; against a 5 ps limit the oxide and the NWL level move by
+* under 0.7 mV and the read current by 0.25 % (ss, 1.32 V and 1.08 V with the MIM low, -20 C), at
+* about 70 s a run against 110 s; adding chgtol 1e-16 doubles the run time at any limit from 5 to 40 ps
+* KLU, as in the macro benches: with the default solver the gmin and source stepping fail on this
+* deck and leave the start to a transient operating point
 .option trtol=1
+.options klu
 .control
 set num_threads=1
-save v(nwl) v(vdd) v(xdriver.pull_up_n) i(vread) i(vreadb)
+save v(nwl) v(vdd) v(wl) v(sel0) v(xdriver.pull_up_n) i(vread) i(vreadb)
 + v(xcell0.q) v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q)
 + v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q)
 + v(xcell0.qb) v(xcell1.qb) v(xcell2.qb) v(xcell3.qb) v(xcell4.qb) v(xcell5.qb) v(xcell6.qb) v(xcell7.qb)
 + v(xcell8.qb) v(xcell9.qb) v(xcell10.qb) v(xcell11.qb) v(xcell12.qb) v(xcell13.qb) v(xcell14.qb) v(xcell15.qb)
-tran 5p 20.5n 0 10p
+tran 5p 25.1n 0 10p
 
-* each figure is the worse of the row read holding 0s (first half) and holding 1s (second half)
+* the level is the worst of the three kicked accesses: the row read holding 0s, holding 1s, and the
+* write aborted after its kick
 meas tran nwl_min_zeros min v(nwl) from=0 to=10n
 meas tran nwl_min_ones min v(nwl) from=10n to=20.5n
+meas tran nwl_min_abort min v(nwl) from=20.5n to=22.8n
 let nwl_min_v = (nwl_min_zeros + nwl_min_ones + abs(nwl_min_zeros - nwl_min_ones)) / 2
+let nwl_min_v = (nwl_min_v + nwl_min_abort + abs(nwl_min_v - nwl_min_abort)) / 2
 echo "nwl_min_v = $&nwl_min_v"
 
 * gate oxide on the nwl-gated pmos devices (gate to well at vdd, or to a storage node) and on the nwl pull-up (gate to drain)
@@ -145,7 +157,9 @@ foreach node xdriver.pull_up_n xcell0.q xcell1.q xcell2.q xcell3.q xcell4.q xcel
 end
 meas tran oxide_zeros max oxide from=0 to=10n
 meas tran oxide_ones max oxide from=10n to=20.5n
+meas tran oxide_aborts max oxide from=20.5n to=25.1n
 let oxide_max_v = (oxide_zeros + oxide_ones + abs(oxide_zeros - oxide_ones)) / 2
+let oxide_max_v = (oxide_max_v + oxide_aborts + abs(oxide_max_v - oxide_aborts)) / 2
 echo "oxide_max_v = $&oxide_max_v"
 
 * read current of cell 0 over 1 ns from each read kick, from bl0 with 0 stored and from blb0 with 1
@@ -158,6 +172,29 @@ let end_ones = kick_ones + 1n
 meas tran current_ones avg i(vreadb) from=$&kick_ones to=$&end_ones
 let read_current_ua = 1e6 * (current_zeros + current_ones - abs(current_zeros - current_ones)) / 2
 echo "read_current_ua = $&read_current_ua"
+
+* ends of the access: sel to WL falling, and nwl as WL passes vdd/2 falling, for the read holding 1s,
+* the abort after the kick and the abort before it; a kicked nwl left floating would read below 0 V
+let half = v(vdd)[0] / 2
+meas tran sel_end_read when v(sel0)=$&half fall=1 td=18n
+meas tran wl_end_read when v(wl)=$&half fall=1 td=18n
+meas tran nwl_end_read find v(nwl) at=$&wl_end_read
+meas tran kick_abort when v(nwl)=-0.1 fall=1 td=20.5n
+meas tran sel_end_abort when v(sel0)=$&half fall=1 td=20.5n
+meas tran wl_end_abort when v(wl)=$&half fall=1 td=20.5n
+meas tran nwl_end_abort find v(nwl) at=$&wl_end_abort
+meas tran sel_end_early when v(sel0)=$&half fall=1 td=22.8n
+meas tran wl_end_early when v(wl)=$&half fall=1 td=22.8n
+meas tran nwl_end_early find v(nwl) at=$&wl_end_early
+meas tran nwl_min_early_v min v(nwl) from=22.8n to=25.1n
+let wl_lag_read_ns = 1e9 * (wl_end_read - sel_end_read)
+let wl_lag_abort_ns = 1e9 * (wl_end_abort - sel_end_abort)
+let wl_lag_early_ns = 1e9 * (wl_end_early - sel_end_early)
+let abort_after_kick_ns = 1e9 * (sel_end_abort - kick_abort)
+echo "wl_lag_read_ns = $&wl_lag_read_ns"
+echo "wl_lag_abort_ns = $&wl_lag_abort_ns"
+echo "wl_lag_early_ns = $&wl_lag_early_ns"
+echo "abort_after_kick_ns = $&abort_after_kick_ns"
 .endc
 
 .end

@@ -2,69 +2,76 @@
 
 * select inverse
 xpsel sel_n sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; drives the wordline stage
-xnsel sel_n sel vss vss sg13_lv_nmos w=1.5u l=0.13u
+xnsel sel_n sel vss vss sg13_lv_nmos w=2.5u l=0.13u ; sets the wordline's rising edge
 
-* wordline, nand of sel_n and nwl
-* wl stays high until nwl is back above a threshold, so it falls only after nwl has returned
+* wordline, nand of sel_n and wl_release
+* wl_release follows the nwl pull-up enable, so WL falls two stages after the nwl side is driven up
+* and four after sel, and never onto a floating, kicked nwl
 xpwl wl sel_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 32 access gates and wire
-xpwlhold wl nwl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper only
-xnwl wl sel_n wl_fall vss sg13_lv_nmos w=4u l=0.13u ng=2 ; ends the read within about 0.1 ns of nwl return
-xnwlhold wl_fall nwl vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpwlhold wl wl_release vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper only
+xnwl wl wl_release wl_fall vss sg13_lv_nmos w=4u l=0.13u ng=2
+xnwlsel wl_fall sel_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* wordline release
+xprelease wl_release pull_up_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnrelease wl_release pull_up_n vss vss sg13_lv_nmos w=1u l=0.13u
 
 * nwl low detector and settling delay
 * the release waits for nwl to settle at 0 V, so a boost edge that arrives early cannot kick from a high level
 xpdetect nwl_sense nwl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; ratioed 1 to 3, trips near the nmos threshold
 xndetect nwl_sense nwl vss vss sg13_lv_nmos w=1.5u l=0.13u
-xpsettle nwl_sense_n nwl_sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; small, sets the settling time
-xnsettle nwl_sense_n nwl_sense vss vss sg13_lv_nmos w=0.5u l=0.13u
-xplow nwl_low nwl_sense_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives the release gates
-xnlow nwl_low nwl_sense_n vss vss sg13_lv_nmos w=1u l=0.13u
+xpsettle nwl_sense_n nwl_sense vdd vdd sg13_lv_pmos w=1u l=0.13u ; sets the settling time, about 0.5 ns from nwl at 0.61 V to the kick at ss
+xnsettle nwl_sense_n nwl_sense vss vss sg13_lv_nmos w=1u l=0.13u
+xplow nwl_low nwl_sense_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; turns the wide enable pmos off at the release
+xnlow nwl_low nwl_sense_n vss vss sg13_lv_nmos w=2u l=0.13u
 
 * wordline up and row selected
 xpset1 set_n wl vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpset2 set_n sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnset1 set_n wl set_mid vss sg13_lv_nmos w=2u l=0.13u ; falling edge starts the pull-down
-xnset2 set_mid sel vss vss sg13_lv_nmos w=2u l=0.13u
+xpset2 set_n sel vdd vdd sg13_lv_pmos w=1u l=0.13u ; releases the pull-down one stage after sel falls
+xnset1 set_n wl set_mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; trips as WL nears vdd at ss, -20 C
+xnset2 set_mid sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * release, boost high and nwl low
-xprelease1 release_n boost vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; light load on the global boost line
+* boost sits at the bottom of each stack, because it comes first and leaves the middle node discharged
+xprelease1 release_n boost vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 xprelease2 release_n nwl_low vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xnrelease1 release_n boost release_mid vss sg13_lv_nmos w=0.8u l=0.13u
-xnrelease2 release_mid nwl_low vss vss sg13_lv_nmos w=0.8u l=0.13u
+xnrelease1 release_mid boost vss vss sg13_lv_nmos w=1.2u l=0.13u
+xnrelease2 release_n nwl_low release_mid vss sg13_lv_nmos w=1.2u l=0.13u
 
 * nwl pull-down enable, set and not released
-xppd1 pull_down_mid set_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; two in series onto the wide gate
-xppd2 pull_down nwl_low pull_down_mid vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xppd3 pull_down boost pull_down_mid vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper once nwl is low
-xnpd1 pull_down set_n vss vss sg13_lv_nmos w=1u l=0.13u
-xnpd2 pull_down boost pull_down_low vss sg13_lv_nmos w=2u l=0.13u ; release edge
-xnpd3 pull_down_low nwl_low vss vss sg13_lv_nmos w=2u l=0.13u
+* the set_n device sits next to the output, so the node above it waits charged to vdd
+xppd1 pull_down set_n pull_down_mid vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; two in series onto the wide gate
+xppd2 pull_down_mid nwl_low vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xppd3 pull_down_mid boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper once nwl is low
+xnpd1 pull_down set_n vss vss sg13_lv_nmos w=2u l=0.13u
+xnpd2 pull_down_low boost vss vss sg13_lv_nmos w=4u l=0.13u ; release edge
+xnpd3 pull_down nwl_low pull_down_low vss sg13_lv_nmos w=4u l=0.13u
 
 * nwl pull-down
-xnnwl nwl pull_down vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; nwl to 0 V in about 0.1 ns at ss
+xnnwl nwl pull_down vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ; nwl from vdd to 0.61 V in about 70 ps at ss
 
 * kick plate, falls only once the pull-down is off
-xpkn1 kick_mid release_n vdd vdd sg13_lv_pmos w=3u l=0.13u ; two in series
-xpkn2 kick_n pull_down kick_mid vdd sg13_lv_pmos w=3u l=0.13u
+xpkn1 kick_mid release_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; two in series
+xpkn2 kick_n pull_down kick_mid vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xnkn1 kick_n release_n vss vss sg13_lv_nmos w=0.8u l=0.13u ; plate back up soon after the boost falls
 xnkn2 kick_n pull_down vss vss sg13_lv_nmos w=0.8u l=0.13u
 xpkick1 kick kick_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; restores the plate after nwl falls, so the read kicks from vdd
-xpkick2 kick sel vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xnkick1 kick kick_n kick_low vss sg13_lv_nmos w=4u l=0.13u ; plate edge of about 60 ps
-xnkick2 kick_low sel vss vss sg13_lv_nmos w=4u l=0.13u
+xpkick2 kick sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; plate up within one stage of sel falling, even with boost still high
+xnkick1 kick kick_n kick_low vss sg13_lv_nmos w=4u l=0.13u ng=2 ; plate edge of about 90 ps
+xnkick2 kick_low sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * kick and hold capacitors
 * the bottom plates go on the driven nodes, so that their parasitics load the drivers and not nwl
 * the depth still scales with vdd: the kick is set between the read current at ss, 1.08 V, cap bcs
 * and the oxide at ss, 1.32 V, cap wcs, and the hold capacitor keeps most of nwl on MIM
-xckick nwl kick cap_cmim w=5.6u l=5.6u
+xckick nwl kick cap_cmim w=5.45u l=5.45u
 xchold nwl vss cap_cmim w=7.4u l=7.4u ; also divides the coupling from the cells onto the floating nwl
 
 * nwl pull-up enable, not selected and kick plate high
 xppu1 pull_up_n kick vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xppu2 pull_up_n sel_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xnpu1 pull_up_n kick pull_up_mid vss sg13_lv_nmos w=1.2u l=0.13u
-xnpu2 pull_up_mid sel_n vss vss sg13_lv_nmos w=1.2u l=0.13u
+xppu2 pull_up_n sel_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; pull-up off before the pull-down starts
+xnpu1 pull_up_n kick pull_up_mid vss sg13_lv_nmos w=2u l=0.13u
+xnpu2 pull_up_mid sel_n vss vss sg13_lv_nmos w=2u l=0.13u
 
 * nwl pull-up
 xpnwl nwl pull_up_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; sees vdd minus nwl from gate to drain
