@@ -27,7 +27,7 @@ xnlow nwl_low nwl_sense_n vss vss sg13_lv_nmos w=2u l=0.13u
 
 * wordline up and row selected
 xpset1 set_n wl vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpset2 set_n sel vdd vdd sg13_lv_pmos w=1u l=0.13u ; releases the pull-down one stage after sel falls
+xpset2 set_n sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; releases the pull-down two stages after sel falls, ahead of the pull-up enable
 xnset1 set_n wl set_mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; trips as WL nears vdd at ss, -20 C
 xnset2 set_mid sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
@@ -43,7 +43,7 @@ xnrelease2 release_n nwl_low release_mid vss sg13_lv_nmos w=1.2u l=0.13u
 xppd1 pull_down set_n pull_down_mid vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; two in series onto the wide gate
 xppd2 pull_down_mid nwl_low vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xppd3 pull_down_mid boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper once nwl is low
-xnpd1 pull_down set_n vss vss sg13_lv_nmos w=2u l=0.13u
+xnpd1 pull_down set_n vss vss sg13_lv_nmos w=3u l=0.13u
 xnpd2 pull_down_low boost vss vss sg13_lv_nmos w=4u l=0.13u ; release edge
 xnpd3 pull_down nwl_low pull_down_low vss sg13_lv_nmos w=4u l=0.13u
 
