@@ -48,7 +48,7 @@ xnpd2 pull_down_low boost vss vss sg13_lv_nmos w=4u l=0.13u ; release edge
 xnpd3 pull_down nwl_low pull_down_low vss sg13_lv_nmos w=4u l=0.13u
 
 * nwl pull-down
-xnnwl nwl pull_down vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ; nwl from vdd to 0.61 V in about 70 ps at ss
+xnnwl nwl pull_down vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ; nwl from 1.0 V to 0.61 V in about 40 ps at ss
 
 * kick plate, falls only once the pull-down is off
 xpkn1 kick_mid release_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; two in series
@@ -57,7 +57,7 @@ xnkn1 kick_n release_n vss vss sg13_lv_nmos w=0.8u l=0.13u ; plate back up soon 
 xnkn2 kick_n pull_down vss vss sg13_lv_nmos w=0.8u l=0.13u
 xpkick1 kick kick_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; restores the plate after nwl falls, so the read kicks from vdd
 xpkick2 kick sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; plate up within one stage of sel falling, even with boost still high
-xnkick1 kick kick_n kick_low vss sg13_lv_nmos w=4u l=0.13u ng=2 ; plate edge of about 90 ps
+xnkick1 kick kick_n kick_low vss sg13_lv_nmos w=4u l=0.13u ng=2 ; plate edge of about 0.1 ns
 xnkick2 kick_low sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * kick and hold capacitors
