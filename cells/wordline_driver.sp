@@ -31,20 +31,29 @@ xpset2 set_n sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; releases the pull-down
 xnset1 set_n wl set_mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; trips as WL nears vdd at ss, -20 C
 xnset2 set_mid sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
+* boost of the selected row
+* only the selected row's release gates switch with the global boost, which sees 1.1 um a row
+xpboost1 boost_row_n boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpboost2 boost_row_n sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnboost1 boost_row_n boost boost_mid vss sg13_lv_nmos w=0.6u l=0.13u
+xnboost2 boost_mid sel vss vss sg13_lv_nmos w=0.6u l=0.13u
+xpboostrow boost_row boost_row_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnboostrow boost_row boost_row_n vss vss sg13_lv_nmos w=1u l=0.13u
+
 * release, boost high and nwl low
-* boost sits at the bottom of each stack, because it comes first and leaves the middle node discharged
-xprelease1 release_n boost vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+* boost_row sits at the bottom of each stack, because it comes first and leaves the middle node discharged
+xprelease1 release_n boost_row vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 xprelease2 release_n nwl_low vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xnrelease1 release_mid boost vss vss sg13_lv_nmos w=1.2u l=0.13u
+xnrelease1 release_mid boost_row vss vss sg13_lv_nmos w=1.2u l=0.13u
 xnrelease2 release_n nwl_low release_mid vss sg13_lv_nmos w=1.2u l=0.13u
 
 * nwl pull-down enable, set and not released
 * the set_n device sits next to the output, so the node above it waits charged to vdd
 xppd1 pull_down set_n pull_down_mid vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; two in series onto the wide gate
 xppd2 pull_down_mid nwl_low vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xppd3 pull_down_mid boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper once nwl is low
+xppd3 pull_down_mid boost_row vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper once nwl is low
 xnpd1 pull_down set_n vss vss sg13_lv_nmos w=3u l=0.13u
-xnpd2 pull_down_low boost vss vss sg13_lv_nmos w=4u l=0.13u ; release edge
+xnpd2 pull_down_low boost_row vss vss sg13_lv_nmos w=4u l=0.13u ; release edge
 xnpd3 pull_down nwl_low pull_down_low vss sg13_lv_nmos w=4u l=0.13u
 
 * nwl pull-down
