@@ -126,7 +126,7 @@ xcell15 bl15 blb15 wl nwl vdd 0 bitcell
 * a truncation tolerance seven times tighter than ngspice's default (trtol 1 against 7) lets the
 * step grow to 10 ps away from the kicks; against a 5 ps limit the oxide and the NWL level move by
 * under 0.7 mV and the read current by 0.25 % (ss, 1.32 V and 1.08 V with the MIM low, -20 C), at
-* about 70 s a run against 110 s; adding chgtol 1e-16 doubles the run time at any limit from 5 to 40 ps
+* 70 to 100 s a run against about 110 s; adding chgtol 1e-16 doubled the run time at every limit from 5 to 40 ps
 * KLU, as in the macro benches: with the default solver the gmin and source stepping fail on this
 * deck and leave the start to a transient operating point
 .option trtol=1

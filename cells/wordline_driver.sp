@@ -28,7 +28,7 @@ xnlow nwl_low nwl_sense_n vss vss sg13_lv_nmos w=2u l=0.13u
 * wordline up and row selected
 xpset1 set_n wl vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpset2 set_n sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; releases the pull-down two stages after sel falls, ahead of the pull-up enable
-xnset1 set_n wl set_mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; trips as WL nears vdd at ss, -20 C
+xnset1 set_n wl set_mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; output at half supply with WL at about 0.96 V at ss, -20 C
 xnset2 set_mid sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * boost of the selected row
