@@ -9,7 +9,8 @@ WORDS = 16
 BITS = 16
 
 # estimated wire loads of the global lines, about 0.2 fF/um over the array width
-GLOBAL_WIRE_FF = {"pch_n": 10, "wd_en": 10, "sae": 10, "le": 10, "rst_n": 15, "clk_internal": 15, "boost": 10}
+GLOBAL_WIRE_FF = {"pch_n": 10, "wd_en": 10, "sae": 10, "develop_n": 10, "restore_n": 10, "rst_n": 15,
+                  "clk_internal": 15, "boost": 10}
 
 
 # one supply pin a block group, so that a bench can measure each group's current
@@ -38,8 +39,8 @@ def netlist():
         + " rd wr " + " ".join(bus("a", 4)) + " " + " ".join(bus("d", BITS)) + " vdd_ctrl vss sourdine_ctrl",
         "",
         "* access control and sense timing",
-        "xtiming clk_internal rst_n rd wr sae pch_n wl_en boost wd_en sae_start le vdd_timing vss timing",
-        "xdelay sae_start trim0 trim1 trim2 sae vdd_delay vss sae_delay",
+        "xtiming clk_internal rst_n rd wr sae pch_n wl_en boost wd_en sae_start develop_n restore_n vdd_timing vss timing",
+        "xdelay sae_start trim0 trim1 trim2 rst_n sae vdd_delay vss sae_delay",
         "",
         "* rows",
         "xdecoder " + " ".join(bus("a", 4)) + " wl_en " + " ".join(bus("sel", WORDS)) + " vdd_decoder vss decoder",
@@ -55,7 +56,7 @@ def netlist():
     ]
     for column in range(BITS):
         lines.append(
-            f"xcolumn{column} bl{column} blb{column} pch_n wd_en d{column} sae le rst_n dout{column}"
+            f"xcolumn{column} bl{column} blb{column} pch_n wd_en d{column} sae develop_n restore_n rst_n dout{column}"
             " vdd_precharge vdd_write vdd_sense vdd_latch vss column"
         )
     lines += ["", "* global wires"]

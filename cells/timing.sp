@@ -68,12 +68,22 @@ xndone out done vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnsae out sae vss vss sg13_lv_nmos w=1u l=0.13u ; pulls the enable gate's wide end input down
 .ends timing_end_nor2
 
+* restore of the amplifier nodes, off from the sense start of a read until sae has fallen
+.subckt timing_oai21 a1 a2 b out vdd vss
+xpa1 mid a1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpa2 out a2 mid vdd sg13_lv_pmos w=1u l=0.13u
+xpb out b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; reset restores at once
+xna1 out a1 low vss sg13_lv_nmos w=0.6u l=0.13u
+xna2 out a2 low vss sg13_lv_nmos w=0.6u l=0.13u
+xnb low b vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends timing_oai21
+
 .subckt timing_fast_driver in out vdd vss
 xp out in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xn out in vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 .ends timing_fast_driver
 
-.subckt timing clk rst_n rd wr sae pch_n wl_en boost wd_en sae_start le vdd vss
+.subckt timing clk rst_n rd wr sae pch_n wl_en boost wd_en sae_start develop_n restore_n vdd vss
 
 * edge pulse
 xe1 clk e1 vdd vss timing_small
@@ -120,15 +130,19 @@ xsi sae_start_n sae_start vdd vss timing_driver
 xwdg ready act wr wd_en_n vdd vss timing_nand3
 xwd wd_en_n wd_en vdd vss timing_driver
 
-* read end: the latches close once the amplifiers have split
-* the latches open with the sense start, because they ignore an amplifier whose outputs are both high
+* read window and restore of the amplifier nodes
+* the isolation devices conduct only while develop_n is low, and the restore waits for sae to fall,
+* so it never fights the tails; reset restores directly
+xdevelop sae_start develop_n vdd vss timing_driver
+xrestore sae_start sae rst_n restore vdd vss timing_oai21
+xrestored restore restore_n vdd vss timing_driver
+
+* read end, once the amplifiers have split and set the output latches
 xs1 sae s1 vdd vss timing_small
 xs2 s1 s2 vdd vss timing_small
 xs3 s2 s3 vdd vss timing_small
 xs4 s3 s4 vdd vss timing_small
 xs5 s4 close_n vdd vss timing_small
-xleg sae_start close_n le_n vdd vss timing_nand2
-xle le_n le vdd vss timing_driver
 
 * write end, from the write enable alone
 xw1 wd_en w1 vdd vss timing_slow
@@ -143,13 +157,11 @@ xdone close_n write_done_n idle_end_n done vdd vss timing_nand3
 xdonei done done_n vdd vss timing_inv
 
 * precharge off with the access, back on once every wordline is low
-* WL falls only after NWL has returned, about 1.2 ns after wl_en at ss, so six stages wait for it
+* WL falls about 0.7 ns after wl_en at ss, so four stages wait for it
 xpc1 wl_en_n pc1 vdd vss timing_slow
 xpc2 pc1 pc2 vdd vss timing_slow
 xpc3 pc2 pc3 vdd vss timing_slow
-xpc4 pc3 pc4 vdd vss timing_slow
-xpc5 pc4 pc5 vdd vss timing_slow
-xpc6 pc5 quiet vdd vss timing_slow
+xpc4 pc3 quiet vdd vss timing_slow
 xpcg active_b quiet precharge_n vdd vss timing_nand2
 xpci precharge_n precharge vdd vss timing_inv
 xpcd precharge pch_n vdd vss timing_driver
