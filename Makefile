@@ -6,7 +6,8 @@ CONFIG = signoff/sourdine.toml
 GENERATED = cells/sourdine_ctrl.sp cells/sourdine_ram.sp cells/array.sp benches/array_6t.sp \
 	benches/macro_stimulus.inc benches/power_stimulus.inc benches/reset_stimulus.inc \
 	benches/macro_background.ic benches/power_background.ic benches/reset_background.ic \
-	benches/leakage_background.ic
+	benches/leakage_background.ic benches/macro_pattern.csv benches/power_pattern.csv \
+	benches/reset_pattern.csv
 
 .PHONY: all setup netlists layout layout-rules wire-caps pictures check-generated pytest signoff \
 	signoff-array test macro crossings clean
@@ -65,7 +66,8 @@ signoff-array: $(GDS)
 
 test: check-generated pytest layout-rules wire-caps signoff-array signoff
 
-macro: setup
+# the macro bench simulates the drawn array, so the layout comes first
+macro: setup $(GDS)
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
 
 # block benches beyond the sign-off corners, outside CI; figures go to doc/crossings.rst

@@ -3,10 +3,15 @@ sourdine-ram reset bench, reset during a write to word 5, then reads after a 1 u
 .include $ROOT/benches/reset_background.ic
 .include $ROOT/benches/macro_harness.inc
 
+* trapezoidal integration with a truncation tolerance of 1 (ngspice's default is 7): at the default
+* settings the kit's transistors never limit the step, which then equals the 100 ps limit and makes
+* every edge late; with these the first read at ss lands within 16 ps and 0.5 mV of a run at a
+* hundredth of the charge tolerance, and halving the limit moves it by under 2 ps and 0.1 mV
+.option method=trap trtol=1
 .control
 set num_threads=1
 * steps of up to 1 ns through the clock stop, where nothing switches
-tran 100p 1085n 0 1n
+tran 100p 1115n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xram.sae)

@@ -14,6 +14,11 @@ WORDS = 16
 BITS = 16
 CHECKERBOARD = 0x5555
 INVERSE = 0xAAAA
+# sense enable comes about 3.35 ns after the clock edge at ss, 1.08 V, -20 C (code 1), and
+# about 1.1 ns after it at ff: one reset lands just after it at ss, one during the read at ss
+# and tt and just after sense enable at ff
+LATE_ABORT_NS = 3.5
+EARLY_ABORT_NS = 1.5
 
 
 def background(odd_words=()):
@@ -22,15 +27,16 @@ def background(odd_words=()):
 
 def macro_pattern():
     # the background is the inverse of what is written, so every write flips every cell
-    words = background(odd_words=(5, 15))
+    # words 1 and 3 are read untouched from the worst inner-node state, one each way
+    words = background(odd_words=(3, 5, 15))
     checker = {0: CHECKERBOARD, 5: INVERSE, 10: CHECKERBOARD, 15: INVERSE}
-    cycles = [("read", 1, None)]
+    cycles = [("read", 1, None), ("read", 3, None)]
     cycles += [("write", word, value) for word, value in checker.items()]
     cycles += [("read", word, None) for word in (0, 5, 10, 15)]
     cycles += [("write", word, value ^ 0xFFFF) for word, value in checker.items()]
     # inverse reads in an order that toggles every bit of dout
     cycles += [("read", word, None) for word in (5, 0, 15, 10)]
-    return words, cycles, None
+    return words, cycles, []
 
 
 def power_pattern():
@@ -41,22 +47,28 @@ def power_pattern():
         word = (5 * index + 3) % WORDS
         cycles.append(("write", word, value))
         cycles.append(("read", word, None))
-    return words, cycles, None
+    return words, cycles, []
 
 
 def reset_pattern():
     # reset falls while the write to word 5 has its wordline up, and no word but 5 may change
+    # two more resets of 1 ns cut reads of words 0 and 10, so dout must read 0 after each;
+    # the reads after the clock stop flip every bit of dout
     words = background(odd_words=(5, 15))
-    cycles = [("write", 5, INVERSE), ("idle", 0, None), ("read", 0, None), ("read", 15, None),
-              ("read", 10, None), ("read", 1, None), ("read", 0, None), ("read", 15, None)]
-    reset_fall_ns = FIRST_EDGE_NS + 1.6
-    return words, cycles, (reset_fall_ns, reset_fall_ns + 3.0)
+    cycles = [("write", 5, INVERSE), ("idle", 0, None), ("read", 0, None), ("read", 1, None),
+              ("read", 10, None), ("read", 15, None), ("abort", 0, None), ("abort", 10, None),
+              ("read", 10, None), ("read", 15, None), ("read", 0, None)]
+    write_reset_ns = FIRST_EDGE_NS + 1.6
+    late_ns = FIRST_EDGE_NS + 6 * PERIOD_NS + LATE_ABORT_NS
+    early_ns = FIRST_EDGE_NS + 7 * PERIOD_NS + EARLY_ABORT_NS
+    return words, cycles, [(write_reset_ns, write_reset_ns + 3.0), (late_ns, late_ns + 1.0),
+                           (early_ns, early_ns + 1.0)]
 
 
 PATTERNS = {"macro": macro_pattern, "power": power_pattern, "reset": reset_pattern}
 
 # the clock stops this long (ns) before the given cycle, so its read finds the idle rows settled
-PAUSES = {"reset": {6: 1000.0}}
+PAUSES = {"reset": {9: 1000.0}}
 
 
 def expected_reads(words, cycles):
@@ -67,6 +79,9 @@ def expected_reads(words, cycles):
             memory[word] = value
         elif operation == "read":
             reads.append((index, word, memory[word]))
+        elif operation == "abort":
+            # the reset clears dout, which must not take the cut read's data
+            reads.append((index, word, 0))
     return reads
 
 
@@ -118,9 +133,9 @@ def stimulus(cycles, reset, edges, pauses):
                 pins[f"din{bit}"].set(change, (value >> bit) & 1)
         pins["clk"].set(edge, 1)
         pins["clk"].set(edge + PERIOD_NS / 2, 0)
-    if reset:
-        pins["rst_n"].set(reset[0], 0)
-        pins["rst_n"].set(reset[1], 1)
+    for fall, rise in reset:
+        pins["rst_n"].set(fall, 0)
+        pins["rst_n"].set(rise, 1)
     return pins
 
 
@@ -162,8 +177,8 @@ def write_bench(name, directory):
         for index, word, value in expected_reads(words, cycles):
             writer.writerow(["expect", index, word, f"0x{value:04x}"])
         writer.writerow(["end_ns", "", "", f"{end_ns:.3f}"])
-        if reset:
-            writer.writerow(["reset_ns", "", "", f"{reset[0]:.3f}"])
+        for fall, _ in reset:
+            writer.writerow(["reset_ns", "", "", f"{fall:.3f}"])
     return words
 
 

@@ -81,16 +81,20 @@ def parse_words(text):
     return words
 
 
-def ic_lines(prefix, words, high, joint="."):
+def ic_lines(prefix, words, high, joint=".", both_sides=True):
     """.ic lines storing words; joint is the separator between a cell and its node: "." in the
-    schematic, "_" in the flat extraction of the drawn array (xr0c0/q becomes xr0c0_q)"""
+    schematic, "_" in the flat extraction of the drawn array (xr0c0/q becomes xr0c0_q). With
+    both_sides false only q is set, and the operating point finds qb from the cell itself."""
     lines = []
     for r, word in enumerate(words):
         for c in range(BITS):
             cell = f"{prefix}.xr{r}c{c}" if prefix else f"xr{r}c{c}"
             bit = (word >> c) & 1
             q, qb = (high, "0") if bit else ("0", high)
-            lines.append(f".ic v({cell}{joint}q)={q} v({cell}{joint}qb)={qb}")
+            line = f".ic v({cell}{joint}q)={q}"
+            if both_sides:
+                line += f" v({cell}{joint}qb)={qb}"
+            lines.append(line)
     return lines
 
 
