@@ -95,7 +95,8 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
      - The timing block takes ``rst_n`` and forces the wordline enable, write enable and sense
        start low through one gate, faster than the address registers' reset-to-output and the
        predecoder.
-     - ``reset`` bench, row ``reset_abort``, at every corner and both temperatures.
+     - ``reset`` bench, row ``reset_abort``, at tt, ss and ff, each at the corner's one
+       temperature; the bench reads words 0, 1, 10 and 15 after the reset.
    * - 13
      - At ss, code 0 near the end of the kick and 0.85 ns steps make the model's trim pick
        code 2, which uses the whole 4.0 ns access limit.
@@ -436,3 +437,231 @@ sae from the delay line alone, and with this change it must not be gated by wl_e
 would then end itself. Not looked at by the reviewer: mismatch, the extracted array, sf and fs,
 85 C, ss at 1.32 V, ff at 1.08 V, codes other than 0, the power row, the interface registers,
 supply resistance and toggling data.
+
+Review of the corners-and-layout work
+-------------------------------------
+
+The tree was read after the drawn array was signed off: the netlists, the ss and ff waveforms of a
+clean-clone CI run, the pending list and short copies of the ss macro deck, one reader each for the
+read path, the power and the benches. Rows s1 to s14 are its findings. The first form of the fix
+for s1 started the NWL half of the row driver ahead of WL, and was given to one more reader with
+stand-in decks before it was built (row s7). The figures in the last column come from the runs
+named there; "15 ns copies" are copies of the ss macro deck cut after the first read, from the
+worst inner-node state, extracted array, at the benches' integration settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - s1
+     - Trim at ss with an offset sigma of 12.9 mV and the spread of the cell current: the
+       error-free threshold is 63 to 86 mV, code 0 carried 81.4 mV (74.6 mV with the MIM low), so
+       a trim that covers the spread gives code 2, which read in 4.24 and 4.32 ns at ss.
+     - serious
+     - A tap on every delay stage, about 0.15 ns a code at ss, entered at the code's stage from a
+       ramp whose width sets code 0; code 1 placed to carry more than 100 mV at ss; a faster NWL
+       half of the row driver (row s7).
+     - ``bl_diff_at_sae`` and ``access_time`` at every corner and both temperatures. 15 ns
+       copies at ss, -20 C: code 1 3.62 ns and 122 mV, code 2 3.78 ns and 137 mV, code 3 3.94 ns
+       and 152 mV; the 3.6 ns goal for code 2 is missed (``access_sequence`` in
+       ``signoff/pending``).
+   * - s2
+     - The macro benches' 100 ps step put sense enable 0.22 ns late and the differential 18 mV
+       high at ss, -20 C against a 5 ps step.
+     - serious
+     - The cause was ngspice's charge tolerance, under which the kit's transistors never limited
+       the step. The macro, power and reset decks run trapezoidal integration with a truncation
+       tolerance of 1.
+     - Convergence runs in the design failures; the step-limit note in each deck.
+   * - s3
+     - Power at tt stayed at 0.382 mW against 0.3 mW after three recorded attempts.
+     - serious
+     - Isolation off outside a read, a set-reset output latch with no enable, WL ending with
+       wl_en, a delay line whose stages past the code never switch, the boost gated by the row
+       select, four precharge delay stages in place of six.
+     - ``read_write_power`` and the power bench's energy split; still missed
+       (``read_write_power`` in ``signoff/pending``).
+   * - s4
+     - Benches that could not fail: the first read after the clock stop expected the dout it
+       already held, a read with no sense enable was not counted, a write-margin sample that
+       flipped before its ramp scored the best margin, the margin benches carried the first
+       cut's row loads, and unset storage nodes were judged at tt only while a flipped cell was
+       not counted.
+     - moderate
+     - Every read after the stop flips every bit of dout; a read with no sense enable counts
+       every bit wrong; a sample that loses its 1 before the ramp scores no margin; the row wire
+       comes from an include generated from the extraction, which ``make wire-caps`` compares
+       with the extraction in CI; a storage node on the wrong side counts as unset, at every
+       corner.
+     - ``reset``, ``write_margin``, ``snm`` and ``macro`` benches; the figure tests with made-up
+       records.
+   * - s5
+     - The differential was taken unsigned, so bitlines split the wrong way would pass.
+     - moderate
+     - Signed by the stored bit.
+     - The figure test with a reversed column.
+   * - s6
+     - CI took 297.6 CPU minutes and 47 minutes on 8 cores, and the operating point of each macro
+       run about 190 s.
+     - moderate
+     - The .ic lines set q alone (qb follows), about 30 s less an operating point. The
+       trapezoidal settings cost more than the old 100 ps runs, so the CI prints its minutes by
+       bench.
+     - ``.ci/run``'s report; ``macro_cpu`` and ``ci_time`` in ``signoff/pending``.
+   * - s7
+     - Starting the NWL half from the predecode ahead of WL opens the decoupling device before
+       the access device conducts (read current 2.9 to 3.2 uA in the reader's runs), and 16 row
+       gates on the replica delay wl_en by 0.13 ns.
+     - serious
+     - The start stays on the row's own WL, with a faster pull-down and kick release.
+     - ``nwl_read_current`` from the worst inner-node state; the macro timeline at ss (WL
+       rises 1.30 ns and NWL falls 1.50 ns after the clk pin, 15 ns copy at ss, -20 C).
+   * - s8
+     - A set-reset output latch with no enable, reset for 1 ns just after sae at ss: sae fell
+       1.67 ns after rst_n, so the tail still held q or qb low when rst_n rose, and dout took the
+       cut read's bit.
+     - moderate
+     - rst_n holds sae low through the delay line's last gate (0.18 ns at ss) and restores q and
+       qb through the timing block's restore gate, and the output latch's set is blocked by
+       rst_n.
+     - ``reset`` bench, row ``reset_read_abort``: 1 ns resets 3.5 ns after the edge of one read
+       (just after sae at ss) and 1.5 ns after the edge of another (during the read at tt and
+       ss, just after sae at ff).
+   * - s9
+     - With WL falling on wl_en, an aborted access lets WL fall onto a floating, kicked NWL,
+       which couples it 17 to 19 mV lower at 1.32 V against a 7 mV oxide margin; a restore that
+       turns on with the end of the read window fights 16 tails.
+     - moderate
+     - WL falls two stages after the NWL pull-up enable and four after sel on any end; the
+       restore waits for sae to fall.
+     - ``nwl`` bench with the abort cases; the power split.
+   * - s10
+     - The worst-state read timed only a rising dout (0xaaaa after reset).
+     - moderate
+     - The macro pattern reads word 3, untouched and holding 0x5555, from the worst inner-node
+       state right after word 1, so dout falls on every bit as well.
+     - ``access_time``, ``bl_diff_at_sae`` and ``write_read`` on the macro bench.
+   * - s11
+     - The power bench printed its read errors but no row judged them, so a run whose reads
+       failed, and switched less, would pass.
+     - moderate
+     - An own row on the power bench's read errors.
+     - ``power_read_errors`` at tt.
+   * - s12
+     - ``make macro`` failed on a fresh clone because the macro bench needs the drawn array;
+       ``GENERATED`` left out the pattern files from which the figures take their expected reads.
+     - minor
+     - ``make macro`` draws the array first; the three pattern files are in ``GENERATED``.
+     - ``make check-generated`` in CI; ``make macro`` on a clone, not run in CI.
+   * - s13
+     - Documents that said more than was run: the read-current spread, the corners of
+       ``reset_abort``, the README's sentence on the crossings and the tie distances.
+     - minor
+     - Each now says what ran: 28 of 30 samples, tt, ss and ff at one temperature each, the
+       benches that ran at the crossings, and the run that measured the tie distance.
+     - Reading the documents against the runs they name.
+   * - s14
+     - reset_abort read 4 of the 15 words that the reset must leave alone.
+     - minor
+     - Its description now names the four words that the bench reads.
+     - ``reset_abort``.
+
+Review of the sequence as built
+-------------------------------
+
+The access sequence as built (the timing block with the isolation window and restore, the row
+driver whose WL falls after the NWL release, the set-reset output latch and the delay line entered
+at the code's tap) was given to one reviewer with only the specification, the architecture and a
+description of the change with its measured timeline at ss and ff. The review came after the
+blocks were merged into the macro, not before. The reviewer ran 15 stand-in decks of its own (kit
+devices, its own driver and amplifier sizes, ideal sources for the logic), so its figures test
+mechanisms and not the built netlists; estimates are marked (est.). Rows f1 to f9 are its
+findings; the last column says what covers each on the built macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Case
+     - Severity
+     - Suggested fix
+     - On the built macro
+   * - f1
+     - Power at tt: NWL swings about 183 fF on every access (about 0.26 pJ, plus 0.06 pJ for
+       the plate), the ramp capacitor adds about 0.1 pJ a read, pch_n and the edge pulse toggle
+       on every edge; 3.3 to 3.6 pJ a cycle against 3.0 (est.).
+     - serious
+     - Clock-gate the din flops with we and ce; current-limited slow stages; a narrower
+       pull-down with both MIMs shrunk in ratio.
+     - ``read_write_power`` on the power bench, still missed (``signoff/pending``).
+   * - f2
+     - Access was reported at -20 C only; the reviewer expected ss, 85 C to be about 0.15 ns
+       slower (12% slower logic in its stand-in).
+     - moderate
+     - Measure ss at 85 C.
+     - Measured: ss, 85 C is faster than -20 C (15 ns copies, first read: code 1 3.46 against
+       3.57 ns), because the cell current and the ramp detector gain more than the logic loses.
+       ``access_time`` runs at both temperatures at every corner.
+   * - f3
+     - Oxide tightest at ss, 1.32 V, -20 C, MIM high, a full row of cells flipping under the
+       floating NWL: -0.327 V and 1.647 V in the stand-in, about -0.31 V scaled to the built row.
+     - moderate
+     - Run that case as a row; keep the end order (WL falling first costs 46 mV more).
+     - ``nwl_oxide`` runs the nwl bench's write of the row at ss (its MIM corner is the high one)
+       at 1.32 V and -20 C, among its sweep.
+   * - f4
+     - The write window runs from the row's own kick to a write end timed from wd_en by five
+       slow stages: about 1.3 ns at ss and 0.2 ns at ff (est.), against 24 to 74 ps for a cell to
+       flip after the kick in the stand-in.
+     - moderate
+     - Start the write-end chain from the kick, and report the window at every corner.
+     - ``write_read`` writes and reads back every bit of four words at every corner and both
+       temperatures, so a closed window fails it; the window itself is not reported.
+   * - f5
+     - A reset pulse short enough that rst_n rises while the sense start and the chain are
+       still up lets sae fire again, and the latch takes the amplifier's decision.
+     - minor
+     - Clear every chain stage with rst_n, or state a minimum reset width.
+     - The reset bench cuts reads with 1 ns pulses only (``reset_read_abort``); shorter pulses
+       are not run. The minimum reset width goes into the datasheet, not written yet.
+   * - f6
+     - With no latch enable, a write after a read keeps dout only while the replica beats the
+       registers' update: 0.33 ns at ss and about 0.14 ns at ff (est.).
+     - minor
+     - Open the isolation from a later event, or gate the latch inputs with sae.
+     - ``write_read`` checks dout after each read; the macro pattern has reads followed by
+       writes at every corner. The margin is not measured (``replica_race`` in
+       ``signoff/pending``).
+   * - f7
+     - Idle cycles (ce low) still toggle pch_n and the timing block, about 0.2 pJ a cycle
+       (est.), against the plan's statement that only the registers switch.
+     - minor
+     - Qualify the latch set with ce, or state it in the plan and the datasheet.
+     - Not measured: the power bench has no idle cycles.
+   * - f8
+     - The row drivers leak more in standby than the array: about 0.8 uA over 16 rows at ff,
+       85 C (est.), about 3 nA a bit.
+     - minor
+     - Give the macro's standby figure beside the array's in the datasheet.
+     - The leakage bench measures the array alone; the periphery's standby current is not
+       measured.
+   * - f9
+     - One code of guard band is worth about 17 mV at ss, less than one sigma of the offset.
+     - minor
+     - Say so in the datasheet and the model.
+     - Left to the model and trim, not built yet.
+
+Cases that held in the reviewer's stand-ins: the start order (q bottoms at 0.81 to 0.85 V at ss,
+trip 0.52 V, and the WL lead is worth about 40 mV); the worst inner-node state does occur (7 to 8
+mV beside a stored 1 when other rows write 0 on its column); a runt wordline with NWL at 0 V does
+not flip a cell within 1.2 ns; the end order keeps WL up until the pull-up drives NWL; the MIM
+low case moves the kick by 1.7 mV because both capacitors scale; the kicked NWL decays by 16 to
+30 mV through the off pull-down; the isolation window, the restore against the tails and a reset
+during a read hold on the change's numbers; the precharge returning while WL is high cannot reach
+a stored node; back-to-back reads leave about 5.6 ns of precharge at ss.

@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each failure below was met while building the first cut, with its cause and the fix that was
-taken. Corners are named as in the sign-off configuration (ss is 1.08 V and -20 C unless a
-temperature is given).
+Each failure below was met while building or reworking the macro, with its cause and the fix
+that was taken. Corners are named as in the sign-off configuration (ss is 1.08 V and -20 C unless
+a temperature is given).
 
 Bit cell and array
 ------------------
@@ -81,6 +81,25 @@ Boost edges were slow.
    The first pull-down enable put about 7 um of gate a row on the global boost line. A release
    NAND and an AOI enable bring it to about 3.7 um a row.
 
+WL fell onto a kicked NWL when an access ended early.
+   With WL falling on wl_en, an access cut by reset could let WL fall within about 30 ps of the
+   NWL release, and WL's fall couples the floating, kicked NWL lower (2.86 fF of WL-to-NWL wire a
+   row on about 200 fF, 17 to 19 mV at 1.32 V, against a 7 mV oxide margin). WL now falls two
+   stages after the NWL pull-up enable and four after sel on any end, and the nwl bench runs a
+   write cut after its kick and a read cut before it.
+
+The NWL pull-down stayed on when sel ended an access before the kick.
+   With sel falling before NWL had reached ground, the set gate released the pull-down only after
+   WL had fallen. The sel PMOS of the set gate and the set_n pull-down are wider, so the pull-down
+   is off before WL falls.
+
+Every row switched with the global boost.
+   The boost line drove the release gates of all sixteen rows, 6.1 um of gate a row. It is gated
+   by the row's own select first, so the line sees 1.1 um a row and idle rows stay quiet. The row
+   drivers' energy rose all the same, from 0.709 to 0.896 pJ a cycle on the power bench at tt
+   (extracted array), with the faster NWL start and the kick capacitor of 5.45 um; where the rest
+   goes was not split further.
+
 Column
 ------
 
@@ -101,6 +120,22 @@ The latch resolved slowly near the flip point at ss.
 The offset bench read every sample as failed.
    Its check required dout to be at or above 0 V, but the low output sits a few microvolts below
    ground. The check looks only for the placeholder that a failed measure leaves.
+
+The set-reset output latch had a systematic offset.
+   Without mismatch it gave 0.81 mV at tt and 1.54 mV at ff, because q_n drove one 1 um gate
+   while qb_n drove a 1.6 um NAND, so in the amplifier's common-mode dip the two inverters rose
+   unequally and fed back through their Miller capacitance. The gates on q_n and qb_n are
+   matched, which gives 0.07, 0.02 and 0.12 mV.
+
+The first set-reset latch was slow.
+   sae to dout took 0.27 ns at ss with 100 mV, because the input inverters and the 1.5 um pin
+   PMOS were weak at 1.08 V, -20 C. Wider inverters, NAND and pin PMOS give 0.235 ns.
+
+dout glitched the wrong way on a slow decision.
+   With 4 mV at ff, 85 C, q and qb both dipped below the inverter trip point, so both halves of
+   the pin driver pulled, and a read of 0 took dout to 0.86 V before it settled. Input inverters
+   skewed low (0.6/0.5 in place of 1/0.3) cut this to 0.13 V at a cost of 23 ps at ss. At 1 mV
+   the glitch still reaches 0.84 V at ff, 85 C. This is not repaired.
 
 Access timing
 -------------
@@ -183,6 +218,18 @@ The code above the production code misses 4.0 ns.
    run of the same commit. The rework ends the read sooner but does not bring sense enable
    forward, so the code-2 access is unchanged within 15 ps.
 
+A restore that follows the read window would fight the tails.
+   Restoring q and qb when the read window ends, while sae still holds the tails on, would draw
+   about 1.7 pJ a read (estimated from the tail and restore sizes), more than the whole saving of
+   the isolation. The restore is an OAI of the sense start, sae and rst_n: it stays off from the
+   sense start of a read until sae has fallen, and reset restores at once.
+
+The precharge waited for a wordline end that had moved.
+   With WL falling 0.94 ns after sae at ss in place of 1.47 ns, the six slow stages that held the
+   precharge off after wl_en fell kept it off for 0.5 ns longer than needed. Four stages put the
+   precharge on 0.46 ns after WL falls at ss, -20 C, code 1, and 0.15 ns after it at ff, -20 C
+   (copies of the macro deck, extracted array).
+
 Sense-enable delay line
 -----------------------
 
@@ -201,6 +248,39 @@ Code 0 came 1.7 ns after the sense start at ss.
    Five stages before the first tap and a select tree of 0.3 um transmission gates added 0.8 ns
    to the chain. The first tap now follows three stages and the select devices are 0.5 um wide,
    which gives 1.4 ns at code 0 and 0.38 to 0.43 ns a code at ss.
+
+A MIM capacitor on the ramp stopped the operating point.
+   With a kit MIM capacitor as the ramp's load at ss, -20 C, dynamic and true gmin stepping and
+   source stepping all failed and every node came out not a number. The same happened with it on
+   a tap or on sae, but not on the inverted start, and a ``.nodeset`` also let it converge. The
+   cause was not found. A PMOS gate capacitor is the ramp's load.
+
+A slow ramp into the stacked entry gates tripped late.
+   The entry gates tripped near 0.68 V, 0.66 ns after the ramp's midpoint, because their inner
+   nodes sat near vdd minus a threshold and were discharged by a device barely on. A detector
+   inverter and a launch inverter sharpen the ramp.
+
+The first read after the operating point came about 50 ps late.
+   The ramp stack's inner nodes floated between four switching devices. Three devices of the
+   stack are held on, and only the one at the ramp end switches. About 7 ps remains, from the
+   entry gate.
+
+Code 1 added only 0.07 to 0.12 ns.
+   The last entry gate drove a stronger inverter than the other stages, and the entry path is
+   more sensitive to load than the pass path. Stage 0 is an ordinary stage, and an entry gate
+   that is never selected buffers tap 0.
+
+Reset took 0.26 ns to drop sae at ss.
+   The enable gate's reset pull-up was 3 um and the driver's NMOS 4 um. Both are 6 um, which
+   gives 0.18 ns.
+
+sae fell 0.67 ns after the sense start fell.
+   A two-inverter tap buffer held it. An entry gate that clears with the start gives 0.53 ns.
+
+The ramp's first width put code 1 on the differential row.
+   With a 4.7 um ramp capacitor code 1 came too early for 100 mV at ss; at 6.4 um the macro bench
+   gave 109.9 mV and 3.513 ns at ss, -20 C, code 1 (extracted array), which leaves no room for
+   the MIM-low crossing. At 6.9 um it gives 121.4 mV and 3.62 ns.
 
 Benches
 -------
@@ -254,6 +334,16 @@ Supply power is over its limit.
    two stages shorter and the one-hot delay-line select gave 0.3665 mW: the timing block fell by
    0.059 pJ a cycle and the delay line rose by 0.027 pJ.
 
+   A fourth attempt isolated the sense amplifiers outside a read, replaced the output latch by a
+   set-reset latch with no enable, ended WL with wl_en, entered the delay line at the code's tap
+   so that the stages past it never switch, gated the boost by the row select and cut two
+   precharge delay stages. The power bench at tt (extracted array, the ramp capacitor at 6.4 um)
+   gave 0.3588 mW, in pJ a cycle: row drivers 0.896, timing 0.707, registers 0.603, precharge
+   0.456, delay line 0.215, sense amplifiers 0.206, output latches 0.199, decoder 0.121, clock
+   0.099, write drivers 0.067, array 0.017. The latches fell by 0.32 pJ and the precharge by 0.19
+   pJ, but the row drivers rose by 0.19 pJ and the sense amplifiers by 0.14 pJ (the restore of
+   the isolated nodes). The row stays open.
+
 The macro transient costs twice its budget.
    A macro transient at ss takes about 11 CPU minutes against 6. A profile of the run put 94% of
    the time in device evaluation (about 5,500 PSP devices and 19,483 equations, about 40 ms a
@@ -300,6 +390,40 @@ The kick benches spent their time on a fixed 5 ps step.
    window starts where NWL crosses -0.1 V, so its figure moves by a few tenths of a percent with
    any change of step. The sense-amplifier offset bench moved by 1.6 mV on one sample with a 50 ps
    limit, so that bench keeps its 5 ps step.
+
+The kit's transistors never limited the time step.
+   The charges of the kit's PSP devices lie far under ngspice's default charge tolerance
+   (1e-14 C), so the truncation-error control never engaged and each step equalled the step
+   limit. A chain of 20 inverters at ss came out 30 ps late at a 100 ps limit and 97 ps late at
+   50 ps, against a 2 ps step. In 15 ns copies of the macro deck at ss, -20 C (first read, the
+   delay line entered at the code's tap), trapezoidal integration with a truncation tolerance of
+   1 put sense enable 16 ps, the differential 0.4 mV and dout 12 ps from a run at a hundredth of
+   the charge tolerance (at ff, -20 C: 7 ps and 1.3 mV), and halving the step limit moved them by
+   under 2 ps and 0.1 mV, at 1.3 times the Newton iterations of the old setting. Gear
+   integration at the same tolerances needs about 1.8 times the iterations for the same error,
+   and gear at the old settings was 77 ps late with this delay line. This explains the earlier
+   note that trapezoidal integration moved the figures: that run kept the default tolerance.
+
+   A truncation tolerance of 1 did not hold on the final ramp (6.9 um). In 15 ns copies of the
+   macro deck at ss, code 1, halving the 100 ps limit moved sense enable by 32 ps and the
+   differential by 3.8 mV at 85 C, and at -20 C the tolerance of 1 put sense enable 51 ps later
+   than a tolerance of 0.5 while halving its limit moved it by under 2 ps, so halving alone did not
+   show the error. With a tolerance of 0.5 and the 100 ps limit, sense enable, the differential
+   and dout land 13 ps, 0.7 mV and 12 ps (-20 C) and 15 ps, 1.2 mV and 15 ps (85 C) from runs at a
+   hundredth of the charge tolerance, and halving the limit moves them by 0 ps and 0 mV (-20 C)
+   and 7 ps and 1.0 mV (85 C), at about 1.25 times the Newton iterations of a tolerance of 1 over
+   a read. The macro, power and reset decks use trapezoidal integration with a truncation
+   tolerance of 0.5 at the 100 ps limit. The power bench's figure was not run again at half the
+   limit under these settings.
+   Changing the tolerances with ``option`` in the middle of a run had no effect, and a 250 ps
+   step limit saved 4%.
+
+A node set in place of .ic lost the array's state.
+   With ``.nodeset`` on the storage nodes, which would have halved the operating point's cost,
+   512 storage nodes of the macro came out between the rails (0.52 V at ss). Gmin stepping of 10
+   steps did not converge. The benches keep ``.ic``, on q alone: the operating point finds qb
+   from the cell, which costs about 30 s less CPU a run at ss with every node still on its rail
+   at the first edge.
 
 Layout
 ------

@@ -13,6 +13,13 @@ Every block is a hand-written SPICE subcircuit. The bit-cell array is drawn (`la
 and every macro bench simulates its extraction, with the periphery at schematic level. The
 periphery is not drawn.
 
+A read runs from one clock edge: an access latch set by the edge and a replica of the address path
+raise wl_en; the selected row's WL rises, and its NWL is pulled to ground once WL conducts and then
+kicked below ground; the sense amplifiers see the bitlines through isolation devices only while the
+read develops; the delay line fires sae at the trim code's tap, sae ends wl_en, and the amplifiers
+set a set-reset output latch; the amplifier nodes are restored once sae has fallen. WL falls after
+the NWL side is driven back up, and the precharge returns once every WL is low.
+
 ## Block diagram
 
 ```
@@ -22,7 +29,7 @@ periphery is not drawn.
          | sourdine_ctrl  |----------->| timing |------------>| sae_delay |
          | (kit cells)    |            |        |<------------|           |
          +---+--------+---+            +--------+    sae      +-----------+
-             | a[3:0] | d[15:0]    wl_en | boost | pch_n wd_en sae le
+             | a[3:0] | d[15:0]    wl_en | boost | pch_n wd_en sae develop_n restore_n
          +---v-----+  |                  |       |      |
          | decoder |<-+------------------+       |      |
          +---+-----+  |                          |      |
