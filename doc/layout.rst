@@ -52,9 +52,9 @@ edges bring the sign-off figure ``array.area_um2`` to 3641 um2.
 .. image:: layout_corner.png
 
 Every N+ area lies within 12.63 um of a substrate tie, against the 20 um of LU.b (``make
-layout-rules``, ``layout/rules.py`` on the array drawn by the tree of 2026-12-25: 832 N+ areas, 51
-ties). A drawing of the first layout without the middle tie row gave 24.77 um; that drawing was
-not kept and was not run again.
+layout-rules``, ``layout/rules.py`` on the array drawn by ``layout/array.py`` as of commit
+4bb84f3: 832 N+ areas, 51 ties). A drawing of the first layout without the middle tie row gave
+24.77 um; that drawing was not kept and was not run again.
 
 Ports
 -----
