@@ -3,12 +3,12 @@
 .subckt sae_delay_entry launch select previous start enter_n vdd vss
 xpstart enter_n start vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; clears the stage as start falls
 xpprevious enter_n previous upper vdd sg13_lv_pmos w=0.3u l=0.13u
-xplaunch upper launch vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xplaunch upper launch vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpselect upper select vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xnstart enter_n start lower vss sg13_lv_nmos w=0.6u l=0.13u ; three in series on the entry path
 xnprevious lower previous vss vss sg13_lv_nmos w=0.6u l=0.13u
 xnselect lower select entry vss sg13_lv_nmos w=0.6u l=0.13u
-xnlaunch entry launch vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnlaunch entry launch vss vss sg13_lv_nmos w=0.3u l=0.13u ; eight of these load launch, only one conducts
 .ends sae_delay_entry
 
 .subckt sae_delay_stage launch select previous start tap vdd vss
@@ -29,9 +29,9 @@ xnc out c vss vss sg13_lv_nmos w=0.15u l=0.13u
 .subckt sae_delay start trim0 trim1 trim2 rst_n sae vdd vss
 
 * offset ramp
-* code 0 is set by the width of xcramp alone: on the macro bench at ss, 1.08 V, -20 C, code 1,
-* 6.4 um gave sense enable with 109.9 mV and 6.9 um with 121.4 mV, 0.107 ns later; 6.9 um leaves
-* room for the MIM-low crossing, about 10% less differential
+* code 0 is set by the width of xcramp alone, about 0.14 ns a micron at ss, 1.08 V, -20 C. The
+* width puts code 1 at 2.26 ns from start there, where the macro bench read 121.4 mV at sense
+* enable, which leaves room for the MIM-low crossing (about 10% less differential)
 * the stack current is nearly flat with temperature and the detector trips earlier when hot, so
 * the offset shortens at 85 C as the cell read speeds up
 xpstart_n start_n start vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -40,12 +40,12 @@ xpramp1 ramp_mid1 vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; four short ones in s
 xpramp2 ramp_mid2 vss ramp_mid1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xpramp3 ramp_mid3 vss ramp_mid2 vdd sg13_lv_pmos w=0.3u l=0.13u
 xpramp4 ramp start_n ramp_mid3 vdd sg13_lv_pmos w=0.3u l=0.13u ; switches at the ramp end, so the stack starts from vdd at every read
-xnempty ramp start_n vss vss sg13_lv_nmos w=1u l=0.13u ; empties the ramp within two gates of start falling
-xcramp vdd ramp vdd vdd sg13_lv_pmos w=6.9u l=0.13u ; gate capacitor, the offset knob: code 1 over 100 mV at the MIM-low crossing
+xnempty ramp start_n vss vss sg13_lv_nmos w=0.5u l=0.13u ; empties the ramp within two gates of start falling
+xcramp vdd ramp vdd vdd sg13_lv_pmos w=7.69u l=0.13u ; gate capacitor, the offset knob: code 1 over 100 mV at the MIM-low crossing
 xpdetect ramp_n ramp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xndetect ramp_n ramp vss vss sg13_lv_nmos w=0.3u l=0.13u
-xplaunch launch ramp_n vdd vdd sg13_lv_pmos w=1u l=0.13u ; eight entry gates
-xnlaunch launch ramp_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xplaunch launch ramp_n vdd vdd sg13_lv_pmos w=0.7u l=0.13u ; eight entry gates
+xnlaunch launch ramp_n vss vss sg13_lv_nmos w=0.35u l=0.13u
 
 * trim inverses
 xpt0 trim0_n trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
