@@ -22,14 +22,18 @@ xpdetect nwl_sense nwl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; ratioed 1 to 3, tri
 xndetect nwl_sense nwl vss vss sg13_lv_nmos w=1.5u l=0.13u
 xpsettle nwl_sense_n nwl_sense vdd vdd sg13_lv_pmos w=1u l=0.13u ; sets the settling time, about 0.5 ns from nwl at 0.61 V to the kick at ss
 xnsettle nwl_sense_n nwl_sense vss vss sg13_lv_nmos w=1u l=0.13u
-xplow nwl_low nwl_sense_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; turns the wide enable pmos off at the release
-xnlow nwl_low nwl_sense_n vss vss sg13_lv_nmos w=2u l=0.13u
+xplow nwl_low nwl_sense_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnlow nwl_low nwl_sense_n vss vss sg13_lv_nmos w=1u l=0.13u
 
-* wordline up and row selected
+* wordline up, row selected and nwl not yet low
+* set_n rises as soon as nwl is seen low, so the enable pmos is off well before the release
+* the detector input sits at the bottom of the stack, because it is high long before wl and sel
 xpset1 set_n wl vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpset2 set_n sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; releases the pull-down two stages after sel falls, ahead of the pull-up enable
-xnset1 set_n wl set_mid vss sg13_lv_nmos w=4u l=0.13u ng=2 ; output at half supply with WL at about 0.96 V at ss, -20 C
-xnset2 set_mid sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpset2 set_n sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpset3 set_n nwl_sense_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xnset1 set_n wl set_mid vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ; sets the wl lead, nwl reaches 0.61 V about 0.14 ns after wl passes 0.4 V at ss, 1.32 V
+xnset2 set_mid sel set_low vss sg13_lv_nmos w=3.2u l=0.13u ng=2
+xnset3 set_low nwl_sense_n vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2
 
 * boost of the selected row
 * only the selected row's release gates switch with the global boost, which sees 1.1 um a row
@@ -48,11 +52,9 @@ xnrelease1 release_mid boost_row vss vss sg13_lv_nmos w=1.2u l=0.13u
 xnrelease2 release_n nwl_low release_mid vss sg13_lv_nmos w=1.2u l=0.13u
 
 * nwl pull-down enable, set and not released
-* the set_n device sits next to the output, so the node above it waits charged to vdd
-xppd1 pull_down set_n pull_down_mid vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; two in series onto the wide gate
-xppd2 pull_down_mid nwl_low vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xppd3 pull_down_mid boost_row vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; keeper once nwl is low
-xnpd1 pull_down set_n vss vss sg13_lv_nmos w=3u l=0.13u
+* between nwl low and the release the enable is held high only by its own charge
+xppd pull_down set_n vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2
+xnpd1 pull_down sel_n vss vss sg13_lv_nmos w=1.5u l=0.13u ; pulls the enable low one stage after sel falls
 xnpd2 pull_down_low boost_row vss vss sg13_lv_nmos w=4u l=0.13u ; release edge
 xnpd3 pull_down nwl_low pull_down_low vss sg13_lv_nmos w=4u l=0.13u
 
@@ -73,8 +75,8 @@ xnkick2 kick_low sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * the bottom plates go on the driven nodes, so that their parasitics load the drivers and not nwl
 * the depth still scales with vdd: the kick is set between the read current at ss, 1.08 V, cap bcs
 * and the oxide at ss, 1.32 V, cap wcs, and the hold capacitor keeps most of nwl on MIM
-xckick nwl kick cap_cmim w=5.45u l=5.45u
-xchold nwl vss cap_cmim w=7.4u l=7.4u ; also divides the coupling from the cells onto the floating nwl
+xckick nwl kick cap_cmim w=5.645u l=5.645u
+xchold nwl vss cap_cmim w=7.9u l=7.9u ; also divides the coupling from the cells onto the floating nwl
 
 * nwl pull-up enable, not selected and kick plate high
 xppu1 pull_up_n kick vdd vdd sg13_lv_pmos w=0.4u l=0.13u
