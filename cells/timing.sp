@@ -78,6 +78,12 @@ xna2 out a2 low vss sg13_lv_nmos w=0.6u l=0.13u
 xnb low b vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends timing_oai21
 
+* wd_en driver, scaled with the write drivers' load so that the write end keeps its timing
+.subckt timing_write_driver in out vdd vss
+xp out in vdd vdd sg13_lv_pmos w=1.4u l=0.13u
+xn out in vss vss sg13_lv_nmos w=0.7u l=0.13u
+.ends timing_write_driver
+
 .subckt timing_fast_driver in out vdd vss
 xp out in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xn out in vss vss sg13_lv_nmos w=3u l=0.13u ng=2
@@ -128,7 +134,7 @@ xbd boost_n boost vdd vss timing_driver
 xsg ready act rd sae_start_n vdd vss timing_nand3
 xsi sae_start_n sae_start vdd vss timing_driver
 xwdg ready act wr wd_en_n vdd vss timing_nand3
-xwd wd_en_n wd_en vdd vss timing_driver
+xwd wd_en_n wd_en vdd vss timing_write_driver
 
 * read window and restore of the amplifier nodes
 * the isolation devices conduct only while develop_n is low, and the restore waits for sae to fall,
