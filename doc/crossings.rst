@@ -293,3 +293,35 @@ so it was not run again.
 Every row holds (no read error, access at most 4.0 ns, differential at least 100 mV). The MIM low
 corner costs the slow read 12.6 mV at sense enable against the sign-off ss corner at -20 C
 (141.6 mV, MIM high), where the first cut read 96.3 mV.
+
+The crossings above ran on commit d529d9a, before the delay line was entered at the code's tap
+and before the benches' integration settings changed; they were not run again on the present
+tree with ``make crossings``.
+
+MIM-low crossing at codes 1 and 2
+---------------------------------
+
+Run: 15 ns copies of the ss macro deck of commit b532c3c (extracted array, trapezoidal integration
+at a truncation tolerance of 0.5, 100 ps step limit), with the kit's ``cap_bcs`` and ``res_bcs``
+corners in place of ``cap_wcs`` and ``res_wcs`` and the trim code set in the deck, at 1.08 V and
+-20 C. Each copy runs the first read, of word 1 from the worst inner-node state. The access time
+is the clk pin to dout1, and the differential the smaller of columns 0 and 1 at sense enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Access (ns)
+     - Differential at sense enable (mV)
+     - Same code at ss, MIM high (mV)
+   * - 1
+     - 3.569
+     - 106.2
+     - 117.6
+   * - 2
+     - 3.709
+     - 117.8
+     - 131.3
+
+Codes 1 and 2 both carry at least 100 mV with the MIM low. Only the first read ran; the rest of
+the macro pattern at this crossing was not run on the present tree.

@@ -100,6 +100,21 @@ Every row switched with the global boost.
    (extracted array), with the faster NWL start and the kick capacitor of 5.45 um; where the rest
    goes was not split further.
 
+A smaller hold capacitor cost read current.
+   In a one-driver copy of the nwl deck at tt, the row's supply split device by device gave 915 fJ
+   an access: the NWL pull-up 305, WL 130, the pull-down enable 99, the kick plate 82 and the rest
+   under 50 fJ each. A hold capacitor of 5.0 um with a 4.48 um kick at the same oxide (1.6414 V)
+   saved 103 fJ an access, but the read current at ss, 1.08 V, -20 C fell to 3.907 uA, because the
+   cells push the floating NWL up further on the smaller total; with no hold capacitor it fell to
+   3.70 uA. A pull-down and enable scaled to 0.75 saved 34 fJ but put the kick 23 ps later. Neither
+   was kept. The two 12 um series PMOS of the pull-down enable were replaced by one 3.5 um PMOS from
+   a three-input set gate that turns off once NWL is seen low. Releasing that enable from the
+   release gate added two stages and put the kick 120 to 180 ps later, and a 1 um set PMOS fought
+   the release; the set gate's detector input and a 1.5 um PMOS fixed both. Kick and hold
+   capacitors of 5.645 and 7.9 um hold the oxide (1.6414 V at ss, 1.32 V, -20 C) and the read
+   current (4.090 uA at ss, 1.08 V, -20 C) on the nwl bench. The power bench at tt gave the row
+   drivers 0.8555 pJ a cycle against 0.8955, and the decoder 0.1082 against 0.1214.
+
 Column
 ------
 
@@ -136,6 +151,20 @@ dout glitched the wrong way on a slow decision.
    the pin driver pulled, and a read of 0 took dout to 0.86 V before it settled. Input inverters
    skewed low (0.6/0.5 in place of 1/0.3) cut this to 0.13 V at a cost of 23 ps at ss. At 1 mV
    the glitch still reaches 0.84 V at ff, 85 C. This is not repaired.
+
+A shared write enable moved the write end and the precharge energy.
+   One 2 um enable device under both data devices of a write driver takes 2 um of gate a column
+   off wd_en, since only one side pulls down in a write. With the old driver the lighter wd_en rose
+   68 ps sooner at ss and its sharper edge sped the first slow stage, so the write end came about
+   150 ps earlier; a wd_en driver scaled to 1.4/0.7 um brought it back within 13 ps. The shared
+   tail node is discharged in every write and recharged from the bitline, about 40 fJ more a write
+   in the precharge group, which the 0.4 um precharge pull-ups (0.6 um before) partly win back. A
+   written line then recovers to within 5 mV in about 1.2 ns at ss, -20 C, against 0.83 ns, and
+   the precharge returns 140 ps after WL's 50% fall on a read at ff, 1.32 V, -20 C, against 148 ps.
+   Restore pull-ups of 0.3 um in the amplifier saved 7.8 fJ a cycle but raised the offset sigma at
+   tt from 10.848 to 10.883 mV on the sa_offset bench, so they stay at 0.5 um. Splitting the
+   supplies of a scratch deck with 0 V ammeters stopped its operating point (timestep too small at
+   the clock buffer); separate supply sources worked.
 
 Access timing
 -------------
@@ -282,6 +311,20 @@ The ramp's first width put code 1 on the differential row.
    gave 109.9 mV and 3.513 ns at ss, -20 C, code 1 (extracted array), which leaves no room for
    the MIM-low crossing. At 6.9 um it gives 121.4 mV and 3.62 ns.
 
+Most of the delay line's energy is the sae driver.
+   Split by part at tt, code 1, a read took 0.218 pJ in the sae driver (about 0.19 of it the
+   130 fF sae line), 0.073 in its gate node, about 0.054 in the ramp capacitor and stack and under
+   0.02 each in the rest, so the ramp and the detector's short-circuit current were small targets.
+   Narrowing the four ramp devices to 0.15 um reversed the temperature behaviour (hot 64 ps slower
+   than cold, against 79 ps faster), by the kit's narrow-width effect. Six or eight devices in
+   series with a smaller capacitor saved 6 to 9 fJ a read but widened the cold-to-hot spread to 88
+   to 103 ps. Narrower launch gates and launch inverter and a halved ramp discharge device, with the
+   ramp capacitor widened to 7.69 um to hold every code within 10 ps at ss, saved 9 fJ a read at ss
+   (power bench at tt: 0.2098 against 0.2157 pJ a cycle). A 12 um sae pull-up in place of 16 um saved
+   11 fJ more but slowed the sae edge from 0.107 to 0.129 ns and access by 14 ps, so it was not
+   taken. One screening deck with a 4.57 um ramp capacitor stopped at the operating point with a
+   timestep too small; the same circuit at 4.71 um ran.
+
 Benches
 -------
 
@@ -343,6 +386,17 @@ Supply power is over its limit.
    0.099, write drivers 0.067, array 0.017. The latches fell by 0.32 pJ and the precharge by 0.19
    pJ, but the row drivers rose by 0.19 pJ and the sense amplifiers by 0.14 pJ (the restore of
    the isolated nodes). The row stays open.
+
+   A fifth attempt cut where the energy was measured to go. Split stage by stage at tt, the timing
+   block's largest items were the wd_en driver (108 fJ a cycle), the wl_en driver (77), the pch_n
+   driver (77), the boost driver (53), the wl_en gate (51) and the develop_n driver (50); the nine
+   slow stages took about 30 fJ in all. The row driver's NWL pull-up took 305 fJ an access and WL
+   130 fJ, and the delay line's sae driver 0.22 pJ a read. The shared write enable, the smaller
+   wd_en driver and the 0.4 um precharge pull-ups took the timing group from 0.707 to 0.6505 pJ a
+   cycle (power bench at tt, 0.3551 mW); the single pull-down enable stage of the row driver took
+   the row drivers from 0.8955 to 0.8555 and the decoder from 0.1214 to 0.1082 (0.35313 mW); the
+   narrower launch gates of the delay line took it from 0.2157 to 0.2098 (0.3582 mW). Each ran on
+   its own against 0.35878 mW on the same tree. The row stays open.
 
 The macro transient costs twice its budget.
    A macro transient at ss takes about 11 CPU minutes against 6. A profile of the run put 94% of
