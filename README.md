@@ -92,44 +92,59 @@ and crossing runs, four to eight at once on 8 cores) took 12.6 to 15.7 CPU minut
 ## Access at ss
 
 The read of word 1 at ss, 1.08 V, -20 C, code 1, from the worst inner-node state, on the
-extracted array, with times from the clk pin. These times come from a 15 ns copy of the macro deck
-of commit 6b6f30c with more probes and a 10 ps step limit (the sign-off benches use 100 ps, see
-below).
+extracted array, with times from the clk pin. These times come from a 47 ns copy of the ss macro
+deck of commit b532c3c with more probes, at the benches' integration settings (trapezoidal, a
+truncation tolerance of 0.5, a 100 ps step limit).
 
 | event | time (ns) |
 |---|---|
-| access latch set | 0.32 |
 | rd from the interface register | 0.45 |
-| predecode line settles | 0.62 |
+| access latch output (act) | 0.55 |
 | precharge off | 0.73 |
 | replica of the address path ready | 0.77 |
 | wl_en rises | 0.95 |
-| sense start | 0.99 |
-| row select | 1.12 |
-| boost | 1.27 |
-| WL at 50% | 1.28 |
-| NWL at 50%, falling | 1.56 |
-| kick plate falls | 2.10 |
-| sense enable (differential 125 mV on column 0) | 3.27 |
-| wl_en falls | 3.56 |
-| dout settles, last of 16 | 3.63 |
-| output latches close | 3.84 |
-| NWL back at 50% | 4.47 |
-| WL falls | 4.74 |
-| precharge on | 5.13 |
-| sense enable falls | 5.32 |
+| sense start | 1.00 |
+| row select | 1.14 |
+| boost | 1.18 |
+| isolation opens (develop_n falls) | 1.21 |
+| WL rises | 1.29 |
+| NWL falls | 1.49 |
+| sense enable (differential 117.6 mV on column 0) | 3.29 |
+| wl_en falls | 3.54 |
+| dout1 settles | 3.57 |
+| row select falls | 3.82 |
+| WL falls | 4.23 |
+| NWL back up | 4.37 |
+| precharge on | 4.69 |
+| sense enable falls | 4.92 |
+| amplifier restore (restore_n falls) | 5.21 |
 
-The step limit moves these times. The same copy of the deck at a 5 ps limit puts sense enable at
-3.25 ns (124.0 mV) and dout at 3.61 ns; at the sign-off benches' 100 ps limit it puts them at
-3.47 ns (142.0 mV) and 3.82 ns, so the access times in the results table are about 0.2 ns
-pessimistic and their differentials about 18 mV optimistic at ss, -20 C (the `macro_step` row of
-`signoff/pending`).
+The read bitline falls to 0.858 V from 1.08 V before WL ends. At ff, 1.32 V, -20 C (a 27 ns
+copy of the ff deck of the same commit, same settings) sense enable comes at 1.28 ns with 260 mV,
+dout1 at 1.38 ns, WL falls at 1.67 ns and the precharge returns at 1.82 ns.
 
-The code above the production code, 2, was run only at the 100 ps limit, in a copy of the tree of
-commit d529d9a with the trim code set to 2 (`signoff sim signoff/sourdine.toml macro --corner ss`):
-4.244 ns (186.2 mV) at ss, -20 C and 4.321 ns (277.7 mV) at ss, 85 C, over the 4.0 ns limit (the
-`access_sequence` row of `signoff/pending`). With the step bias above it would still read in about
-4.0 ns at -20 C. It was not run at 10 ps.
+## Trim codes at ss
+
+Each code's first read from the worst inner-node state, in 15 ns copies of the ss macro deck of
+commit b532c3c with the trim code changed (extracted array, the benches' integration settings).
+The access time is the clk pin to dout1, and the differential is the smaller of columns 0 and 1
+at sense enable. The last rows are the MIM-low crossing: ss devices with the MIM capacitors and
+resistors at their low corner (bcs).
+
+| code | access at -20 C (ns) | differential at -20 C (mV) | access at 85 C (ns) | differential at 85 C (mV) |
+|---|---|---|---|---|
+| 0 | 3.43 | 104.5 | 3.33 | 141.6 |
+| 1 (production) | 3.57 | 117.6 | 3.47 | 160.0 |
+| 2 | 3.72 | 131.3 | 3.62 | 178.6 |
+| 3 | 3.86 | 144.4 | 3.76 | 197.1 |
+| 1, MIM low | 3.57 | 106.2 | | |
+| 2, MIM low | 3.71 | 117.8 | | |
+
+Codes 1 and 2 carry at least 100 mV at ss, at both temperatures and with the MIM low, and every
+code from 0 to 3 reads its first word within 4.0 ns. Code 2 misses the 3.6 ns goal by 0.12 ns at
+-20 C (the `access_sequence` row of `signoff/pending`). Only code 1 runs the whole macro pattern.
+Halving the step limit moves these figures by at most 7 ps and 1.0 mV (code 1, both
+temperatures).
 
 ## Energy a cycle at tt
 
@@ -174,9 +189,9 @@ the estimates of the first cut:
 
 ## Use
 
-Two commands do all the set-up. The first runs the macro bench at the typical corner (and at -20
-and 85 C) and prints its figures; the second regenerates the netlists, runs the unit tests and the
-whole sign-off:
+Two commands do all the set-up. The first draws the array and runs the macro bench on its
+extraction at the typical corner (and at -20 and 85 C), and prints its figures; the second
+regenerates the netlists, runs the unit tests and the whole sign-off:
 
 ```
 make macro
@@ -185,7 +200,8 @@ make test
 
 Each target installs the pinned Python packages of `requirements.txt` on its first run. `make test`
 is what CI runs: `.ci/run` installs make, git, patch and Icarus with apt where they are missing,
-then calls `make test` and prints the CPU minutes of the whole run. `make test` draws the array,
+then calls `make test` and prints the simulator minutes of each bench (from the start and end of
+each run folder, one ngspice thread a run) and the CPU minutes of the whole run. `make test` draws the array,
 runs the own latch-up and wide-line check on it, prints the extracted line loads, signs off the
 array (`signoff/array.toml`) and then the macro (`signoff/sourdine.toml`). It needs:
 
@@ -200,14 +216,14 @@ array (`signoff/array.toml`) and then the macro (`signoff/sourdine.toml`). It ne
 `make crossings` runs the block benches (nwl, snm, write_margin, sa_offset, leakage) and the
 macro bench beyond the sign-off corners, at the crossings of `benches/crossings.toml`: ff devices
 at 1.08 V and 85 C, ff at 1.32 V and -20 C, ff devices with the MIM capacitor high at 1.32 V, and
-ss devices with the MIM capacitor low at 1.08 V and -20 C. It is not part of CI.
+ss devices with the MIM capacitor low at 1.08 V and -20 C. It is not part of CI, and it was last run on commit d529d9a (`doc/crossings.rst`).
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | clk | in | one self-timed access on each rising edge |
-| rst_n | in | asynchronous reset of the interface registers and of dout, active low; aborts an access with every wordline low |
+| rst_n | in | asynchronous reset of the interface registers and of dout, active low; aborts an access with every wordline low; pulses of 1 ns are tested |
 | ce | in | chip enable, sampled on the rising edge |
 | we | in | write enable, sampled on the rising edge (1 write, 0 read) |
 | addr[3:0] | in | word address, sampled on the rising edge |
@@ -230,4 +246,5 @@ The production trim code is held in `benches/trim_code.inc`, and every macro ben
 | `sourdine/` | measurement code for the bench figures |
 | `tests/` | pytest tests of the measurement code and the layout rules; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the macro and of the drawn array, the locked limits and the pending list |
-| `doc/` | the design review, the design failures and the array layout |
+| `doc/` | the design review, the design failures, the crossings and the array layout |
+| `.ci/` | the CI entry point and its per-bench minutes report |
