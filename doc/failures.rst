@@ -396,7 +396,8 @@ Supply power is over its limit.
    cycle (power bench at tt, 0.3551 mW); the single pull-down enable stage of the row driver took
    the row drivers from 0.8955 to 0.8555 and the decoder from 0.1214 to 0.1082 (0.35313 mW); the
    narrower launch gates of the delay line took it from 0.2157 to 0.2098 (0.3582 mW). Each ran on
-   its own against 0.35878 mW on the same tree. The row stays open.
+   its own against 0.35878 mW on the same tree. Together they gave 0.34899 mW in the clean-clone
+   CI run of 4dd1eb9 (3.489 pJ a cycle). The row stays open.
 
 The macro transient costs twice its budget.
    A macro transient at ss takes about 11 CPU minutes against 6. A profile of the run put 94% of

@@ -43,51 +43,72 @@ the NWL side is driven back up, and the precharge returns once every WL is low.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit d529d9a (`.ci/run`, 8 cores,
-`signoff run -j 8 signoff/sourdine.toml`, verdict SIGNOFF OPEN). The array is the extracted drawn
-array in every macro, power, reset and leakage run, and the periphery is schematic; the block
-benches (nwl, snm, write_margin, sa_offset) are schematic with the extracted line loads lumped in
-the nwl bench. The production trim code is 1. The corners are those of the sign-off
-configuration: tt is 1.2 V, ss, sf and fs are 1.08 V, ff is 1.32 V, each at -20 and 85 C where a
-row sweeps temperature, and the nwl rows sweep 1.08 and 1.32 V as well. The macro, power and reset
-benches run with a 100 ps step limit, which makes their access times about 0.2 ns pessimistic and
-their differentials about 18 mV optimistic at ss (see below).
+Every figure below comes from the clean-clone CI run of commit 4dd1eb9 (`.ci/run` with an empty
+HOME, 8 cores, `signoff run -j 8 signoff/sourdine.toml`, verdict SIGNOFF OPEN, and `SIGNOFF PASS
+array: 5 passed` for the drawn array). The array is the extracted drawn array in every macro,
+power, reset and leakage run, and the periphery is schematic; the block benches (nwl, snm,
+write_margin, sa_offset) are schematic with the extracted line loads. The production trim code is
+1. The corners are those of the sign-off configuration: tt is 1.2 V, ss, sf and fs are 1.08 V, ff
+is 1.32 V, each at -20 and 85 C where a row sweeps temperature, and the nwl rows sweep 1.08 and
+1.32 V as well. The macro, power and reset benches run trapezoidal integration at a truncation
+tolerance of 0.5 with a 100 ps step limit (see the trim-code table for its convergence).
 
 | figure | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
 | read errors, checkerboard and inverse at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | macro, extracted array |
-| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.45 | 3.87 | 1.70 | 2.99 | 3.05 | macro, extracted array |
-| bitline differential at sense enable (mV) | at least 100 | 251 | 142 | 368 | 178 | 195 | macro, extracted array |
-| storage nodes unset at the first edge | 0 | 0 | | | | | macro and power |
+| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.13 | 3.57 | 1.44 | 2.67 | 2.85 | macro, extracted array |
+| bitline differential at sense enable (mV) | at least 100 | 202.0 | 119.7 | 259.0 | 137.6 | 172.8 | macro, extracted array |
+| storage nodes unset at the first edge | 0 | 0 | 0 | 0 | 0 | 0 | macro; power at tt |
 | standby leakage per bit (nA) | at most 1 | 0.016 | 0.002 | 0.566 | 0.007 | 0.005 | leakage, extracted array |
 | leakage against a 6T cell of equal sizes (%) | at most 30 (stretch) | 16.6 | | | | | leakage, extracted array |
-| read SNM, mean minus 3 sigma of 40 samples (mV) | at least 120 | | 245 | | 223 | 208 | snm |
-| write trip margin, mean minus 3 sigma of 40 samples (mV) | at least 100 | | 481 | | 497 | 521 | write_margin |
-| sense-amplifier offset sigma, 30 samples (mV) | at most 20 | 12.8 | 12.9 | 12.1 | | | sa_offset |
-| sense-amplifier mean offset, 30 samples (mV) | within 5 | -0.64 | -0.75 | -0.37 | | | sa_offset |
-| lowest NWL (V) | at most -0.2 | -0.254 | -0.267 | -0.240 | -0.251 | -0.256 | nwl |
-| gate-oxide voltage on NWL devices (V) | at most 1.65 | 1.628 | 1.643 | 1.613 | 1.625 | 1.630 | nwl |
-| one cell's read current (uA) | at least 3.5 | 6.53 | 4.02 | 9.96 | 6.35 | 6.80 | nwl |
-| supply power, alternating reads and writes (mW) | at most 0.3 | 0.382 (missed) | | | | | power, extracted array |
+| read SNM, mean minus 3 sigma of 40 samples (mV) | at least 120 | | 243 | | 222 | 214 | snm |
+| write trip margin, mean minus 3 sigma of 40 samples (mV) | at least 100 | | 478 | | 493 | 529 | write_margin |
+| sense-amplifier offset sigma, 30 samples (mV) | at most 20 | 10.85 | 10.63 | 10.86 | | | sa_offset |
+| sense-amplifier mean offset, 30 samples (mV) | within 5 | 4.17 | 3.97 | 4.27 | | | sa_offset |
+| lowest NWL, least deep (V) | at most -0.2 | -0.254 | -0.265 | -0.242 | -0.251 | -0.255 | nwl |
+| gate-oxide voltage on NWL devices (V) | at most 1.65 | 1.629 | 1.641 | 1.616 | 1.626 | 1.631 | nwl |
+| one cell's read current (uA) | at least 3.5 | 6.68 | 4.09 | 10.19 | 6.48 | 6.96 | nwl |
+| supply power, alternating reads and writes (mW) | at most 0.3 | 0.349 (missed) | | | | | power, extracted array |
+| read errors of the power bench | 0 | 0 | | | | | power, extracted array |
 | bits changed by a reset during a write | 0 | 0 | 0 | 0 | | | reset, extracted array |
+| dout after a 1 ns reset cuts a read | 0 errors | 0 | 0 | 0 | | | reset, extracted array |
 | read errors after a 1 us clock stop | 0 | 0 | 0 | 0 | | | reset, extracted array |
 
-Each cell gives the worst of the runs at that corner. The planted circuit fault (the kick
-capacitor drawn at the hold capacitor's size) fails the oxide row in the same run (1.745 V at ss,
-1.32 V, -20 C), and the drawn array signs off with `SIGNOFF PASS array: 6 passed` (DRC clean, LVS
-matched, extracted leakage 0.566 nA per bit at ff, and the planted layout fault caught by DRC and
-by the own latch-up check).
+Each cell gives the worst of the runs at that corner (for the access time and the differential
+the worse of -20 and 85 C: ss is worst at -20 C, with 3.467 ns and 162.0 mV at 85 C). The tt
+column of the macro rows is the worse of -20 and 85 C; the run at 27 C read without error. The
+planted circuit fault (the kick capacitor drawn at the hold capacitor's size) fails the oxide row
+in the same run (1.753 V at ss, 1.32 V, -20 C), and the drawn array signs off with DRC clean, LVS
+matched, extracted leakage 0.566 nA per bit at ff and the planted layout faults caught.
 
-The stretch row of 3.0 ns is missed at ss and fs. Outside sign-off, the 30-sample read-current
-spread at ss, 1.08 V, -20 C gives a mean minus 3 sigma under 3.5 uA (`doc/crossings.rst`), which
-also holds the figures of every bench at the crossings.
+The stretch row of 3.0 ns is missed at ss, sf and fs. The power row is missed after five recorded
+attempts (`doc/failures.rst`), and stays in `signoff/pending` with the model, trim, logic and flow
+rows that are not built yet. Outside sign-off, the 30-sample read-current spread at ss, 1.08 V,
+-20 C gave a mean minus 3 sigma under 3.5 uA over 28 samples on commit d529d9a
+(`doc/crossings.rst`), and the crossings of `make crossings` were last run on that commit; the
+power and reset benches were not run at the crossings.
 
-The clean-clone CI run of d529d9a took 51.8 minutes on 8 cores and 334.7 CPU minutes, against a
-target of 30 minutes and 200 CPU minutes. The clean-clone run of the next commit, a5d0a2f, which
-changed only documents, gave the same figures in 52.2 minutes and 336.4 CPU minutes. The eleven macro transients cost the most: the ss runs
-took 15.9 minutes (-20 C) and 15.3 minutes (85 C) of wall time each, on a machine with more runs
-than cores, against a plan of 6 CPU minutes. Macro runs of the same tree outside CI (the code-2
-and crossing runs, four to eight at once on 8 cores) took 12.6 to 15.7 CPU minutes each.
+The CI run took 52.2 minutes on 8 cores and 356.6 CPU minutes. Simulator minutes by bench, from
+the start and end of each run folder (one ngspice thread a run, up to 11 runs at once):
+
+| bench | runs | minutes |
+|---|---|---|
+| macro | 11 | 204.8 |
+| reset | 3 | 36.3 |
+| nwl | 20 | 20.6 |
+| nwl of the planted kick fault | 20 | 18.8 |
+| write_margin | 240 | 18.2 |
+| snm | 240 | 17.3 |
+| power | 1 | 16.3 |
+| sa_offset | 90 | 13.4 |
+| leakage (array and macro configurations) | 10 | 9.3 |
+| fault application and array faults | 2 | 3.0 |
+| all | 637 | 358.1 |
+
+The eleven macro transients, each 18 to 20 minutes of wall time with up to eleven runs sharing
+the 8 cores, set the wall time; they are over the plan's 6 CPU minutes a run (`macro_cpu` in
+`signoff/pending`), and the whole run is over the 30-minute and 200-CPU-minute targets
+(`ci_time`).
 
 ## Access at ss
 
@@ -150,22 +171,27 @@ temperatures).
 
 The power bench gives each block group its own supply. The split below is from the same CI run
 (power bench, tt, 1.2 V, 27 C, extracted array, sixteen cycles of alternating writes and reads at
-100 MHz).
+100 MHz), beside the CI run of d529d9a before the rework.
 
-| group | energy a cycle (pJ) |
-|---|---|
-| timing | 0.754 |
-| row drivers | 0.709 |
-| precharge | 0.643 |
-| interface registers | 0.610 |
-| output latches and pin drivers | 0.515 |
-| delay line | 0.227 |
-| decoder | 0.103 |
-| clock buffer | 0.097 |
-| write drivers | 0.076 |
-| sense amplifiers | 0.071 |
-| array | 0.018 |
-| all | 3.823 |
+| group | d529d9a (pJ a cycle) | 4dd1eb9 (pJ a cycle) |
+|---|---|---|
+| row drivers | 0.709 | 0.856 |
+| timing | 0.754 | 0.651 |
+| interface registers | 0.610 | 0.607 |
+| precharge | 0.643 | 0.468 |
+| delay line | 0.227 | 0.209 |
+| sense amplifiers | 0.071 | 0.205 |
+| output latches and pin drivers | 0.515 | 0.199 |
+| decoder | 0.103 | 0.108 |
+| clock buffer | 0.097 | 0.099 |
+| write drivers | 0.076 | 0.072 |
+| array | 0.018 | 0.017 |
+| all | 3.823 | 3.489 |
+
+The set-reset output latch and the isolated amplifier took 0.25 pJ off the latches and
+amplifiers together, and the precharge lost 0.18 pJ with WL ending sooner and the amplifier
+nodes cut off the bitlines outside a read. The row drivers rose with the faster NWL start and the
+larger kick and hold capacitors that hold the oxide and read-current rows.
 
 ## Array layout
 
