@@ -81,7 +81,7 @@ planted circuit fault (the kick capacitor drawn at the hold capacitor's size) fa
 in the same run (1.753 V at ss, 1.32 V, -20 C), and the drawn array signs off with DRC clean, LVS
 matched, extracted leakage 0.566 nA per bit at ff and the planted layout faults caught.
 
-The stretch row of 3.0 ns is missed at ss, sf and fs. The power row is missed after five recorded
+The stretch row of 3.0 ns is missed at ss alone. The power row is missed after five recorded
 attempts (`doc/failures.rst`), and stays in `signoff/pending` with the model, trim, logic and flow
 rows that are not built yet. Outside sign-off, the 30-sample read-current spread at ss, 1.08 V,
 -20 C gave a mean minus 3 sigma under 3.5 uA over 28 samples on commit d529d9a
