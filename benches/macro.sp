@@ -5,12 +5,6 @@ sourdine-ram macro bench, checkerboard and its inverse in words 0, 5, 10 and 15 
 
 .save v(xram.bl0) v(xram.blb0) v(xram.bl1) v(xram.blb1) v(xram.bl2) v(xram.blb2) v(xram.bl3) v(xram.blb3) v(xram.bl4) v(xram.blb4) v(xram.bl5) v(xram.blb5) v(xram.bl6) v(xram.blb6) v(xram.bl7) v(xram.blb7) v(xram.bl8) v(xram.blb8) v(xram.bl9) v(xram.blb9) v(xram.bl10) v(xram.blb10) v(xram.bl11) v(xram.blb11) v(xram.bl12) v(xram.blb12) v(xram.bl13) v(xram.blb13) v(xram.bl14) v(xram.blb14) v(xram.bl15) v(xram.blb15)
 
-* trapezoidal integration with a truncation tolerance of 0.5 (ngspice's default is 7): at the
-* default settings the kit's transistors never limit the step, which then equals the 100 ps limit
-* and makes every edge late; with these the first read at ss, -20 and 85 C lands within 15 ps and
-* 1.2 mV of a run at a hundredth of the charge tolerance, and halving the limit moves it by at
-* most 7 ps and 1.0 mV (a tolerance of 1 was 51 ps late)
-.option method=trap trtol=0.5
 .control
 set num_threads=1
 

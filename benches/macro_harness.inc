@@ -29,6 +29,12 @@ xram clk rst_n ce we
 + 0 sourdine_ram
 
 .options klu
+* trapezoidal integration with a truncation tolerance of 0.5 (ngspice's default is 7): at the
+* default settings the kit's transistors never limit the step, which then equals the 100 ps limit
+* and makes every edge late; with these the first read at ss, -20 and 85 C lands within 15 ps and
+* 1.2 mV of a run at a hundredth of the charge tolerance, and halving the limit moves it by at
+* most 7 ps and 1.0 mV (a tolerance of 1 was 51 ps late)
+.option method=trap trtol=0.5
 .save v(clk)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xram.sae)

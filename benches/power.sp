@@ -5,12 +5,6 @@ sourdine-ram power bench, alternating reads and writes at 100 MHz
 
 .save i(vsupply_array) i(vsupply_rows) i(vsupply_decoder) i(vsupply_timing) i(vsupply_delay) i(vsupply_clock) i(vsupply_ctrl) i(vsupply_precharge) i(vsupply_write) i(vsupply_sense) i(vsupply_latch)
 
-* trapezoidal integration with a truncation tolerance of 0.5 (ngspice's default is 7): at the
-* default settings the kit's transistors never limit the step, which then equals the 100 ps limit
-* and makes every edge late; with these the first read at ss, -20 and 85 C lands within 15 ps and
-* 1.2 mV of a run at a hundredth of the charge tolerance, and halving the limit moves it by at
-* most 7 ps and 1.0 mV (a tolerance of 1 was 51 ps late)
-.option method=trap trtol=0.5
 .control
 set num_threads=1
 

@@ -3,12 +3,6 @@ sourdine-ram reset bench, reset during a write to word 5, then reads after a 1 u
 .include $ROOT/benches/reset_background.ic
 .include $ROOT/benches/macro_harness.inc
 
-* trapezoidal integration with a truncation tolerance of 0.5 (ngspice's default is 7): at the
-* default settings the kit's transistors never limit the step, which then equals the 100 ps limit
-* and makes every edge late; with these the first read at ss, -20 and 85 C lands within 15 ps and
-* 1.2 mV of a run at a hundredth of the charge tolerance, and halving the limit moves it by at
-* most 7 ps and 1.0 mV (a tolerance of 1 was 51 ps late)
-.option method=trap trtol=0.5
 .control
 set num_threads=1
 * steps of up to 1 ns through the clock stop, where nothing switches
