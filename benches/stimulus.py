@@ -58,11 +58,12 @@ def reset_pattern():
     cycles = [("write", 5, INVERSE), ("idle", 0, None), ("read", 0, None), ("read", 1, None),
               ("read", 10, None), ("read", 15, None), ("abort", 0, None), ("abort", 10, None),
               ("read", 10, None), ("read", 15, None), ("read", 0, None)]
-    write_reset_ns = FIRST_EDGE_NS + 1.6
-    late_ns = FIRST_EDGE_NS + 6 * PERIOD_NS + LATE_ABORT_NS
-    early_ns = FIRST_EDGE_NS + 7 * PERIOD_NS + EARLY_ABORT_NS
-    return words, cycles, [(write_reset_ns, write_reset_ns + 3.0), (late_ns, late_ns + 1.0),
-                           (early_ns, early_ns + 1.0)]
+    edges = edge_times(cycles, PAUSES["reset"])
+    aborts = [index for index, (operation, _, _) in enumerate(cycles) if operation == "abort"]
+    reset = [(edges[0] + 1.6, edges[0] + 4.6)]
+    for index, after_edge in zip(aborts, (LATE_ABORT_NS, EARLY_ABORT_NS), strict=True):
+        reset.append((edges[index] + after_edge, edges[index] + after_edge + 1.0))
+    return words, cycles, reset
 
 
 PATTERNS = {"macro": macro_pattern, "power": power_pattern, "reset": reset_pattern}
