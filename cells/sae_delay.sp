@@ -30,8 +30,8 @@ xnc out c vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * offset ramp
 * code 0 is set by the width of xcramp alone, about 0.14 ns a micron at ss, 1.08 V, -20 C. The
-* width puts code 1 at 2.26 ns from start there, where the macro bench reads 116.5 mV at sense
-* enable, which leaves room for the MIM-low crossing (about 10% less differential)
+* width puts code 1 at 2.26 ns from start there, where the macro bench read 119.7 mV at sense
+* enable in the CI run of 4dd1eb9, which leaves room for the MIM-low crossing (about 10% less)
 * the stack current is nearly flat with temperature and the detector trips earlier when hot, so
 * the offset shortens at 85 C as the cell read speeds up
 xpstart_n start_n start vdd vdd sg13_lv_pmos w=0.6u l=0.13u
