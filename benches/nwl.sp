@@ -43,11 +43,13 @@ xdriver sel0 boost wl nwl vdd 0 wordline_driver
 cwl wl 0 24f
 cnwl nwl 0 30f
 
-* unselected rows, with lumped row loads: 32 cell gates and the extracted wire of the same run
+* unselected rows: with sel low the global boost reaches only each row's boost gate, and every
+* other node of the row stays at its rail, so the row's boost gate stands in for the row; against
+* fifteen whole idle rows every figure of the bench came out the same to the printed digit at ss and
+* ff, both supplies and both temperatures (signoff sim nwl --corner ss, and --corner ff), at about
+* 25 s a run against 60 to 75 s
 .subckt idle_row sel boost vdd vss
-xdriver sel boost wl nwl vdd vss wordline_driver
-cwl wl vss 76f
-cnwl nwl vss 73f
+xboost sel boost boost_row vdd vss wordline_boost_gate
 .ends idle_row
 xrow1 sel1 boost vdd 0 idle_row
 xrow2 sel2 boost vdd 0 idle_row

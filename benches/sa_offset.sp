@@ -50,8 +50,10 @@ let reads_one = 0
 let below = 0
 let above = 0
 
-* two runs at the ends of the range, then twelve halvings
-while step < 14
+* two runs at the ends of the range, then ten halvings: the midpoint of the last interval is within
+* 0.1 mV of the trip point; against twelve halvings the offsets of samples 1 to 6 at tt moved by
+* under 0.08 mV (signoff sim sa_offset --corner tt --samples 6)
+while step < 12
   if step = 0
     let mid = low
   else

@@ -8,6 +8,14 @@ write trip margin of one bit cell at the bootstrapped nwl level
 vdd vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
+* stage 1 finds the nwl level; alterparam and reset rebuild the deck for stage 2 without the
+* driver and its row, so that each later point evaluates the cell under test alone
+* against the same deck with the row kept through the ramp, samples 1 to 4 at ss, -20 C gave the
+* same margins but one, 1.3 mV lower, one step of the ramp; 2.3 s a run against 4.6 s (signoff sim
+* write_margin --corner ss --samples 4)
+.param stage=1
+.if (stage == 1)
+
 * one read access on a wordline driver with its row: sel at 1 ns, kick at 1.3 ns
 vsel sel_in 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)
 vboost boost_in 0 pwl(0 0 1.3n 0 1.35n {vdd} 4n {vdd} 4.05n 0)
@@ -44,6 +52,7 @@ cnwl_row nwl_row 0 {nwl_wire}
 .ic v(xrow10.q)={vdd} v(xrow10.qb)=0 v(xrow11.q)=0 v(xrow11.qb)={vdd}
 .ic v(xrow12.q)={vdd} v(xrow12.qb)=0 v(xrow13.q)=0 v(xrow13.qb)={vdd}
 .ic v(xrow14.q)={vdd} v(xrow14.qb)=0 v(xrow15.q)=0 v(xrow15.qb)={vdd}
+.endif
 
 * cell under test storing 1 on the bl side, wl high; bl swept down from vdd
 vbl bl 0 pwl(0 {vdd} 10n {vdd} 210n 0)
@@ -68,6 +77,7 @@ if nwl_level_v > -0.1
   quit 1
 end
 alterparam vnwl=$&nwl_level_v
+alterparam stage=2
 reset
 
 * a slow ramp rather than a dc sweep, because the operating point ignores a nodeset on the cell

@@ -36,13 +36,7 @@ xnset2 set_mid sel set_low vss sg13_lv_nmos w=3.2u l=0.13u ng=2
 xnset3 set_low nwl_sense_n vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2
 
 * boost of the selected row
-* only the selected row's release gates switch with the global boost, which sees 1.1 um a row
-xpboost1 boost_row_n boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpboost2 boost_row_n sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnboost1 boost_row_n boost boost_mid vss sg13_lv_nmos w=0.6u l=0.13u
-xnboost2 boost_mid sel vss vss sg13_lv_nmos w=0.6u l=0.13u
-xpboostrow boost_row boost_row_n vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnboostrow boost_row boost_row_n vss vss sg13_lv_nmos w=1u l=0.13u
+xboost sel boost boost_row vdd vss wordline_boost_gate
 
 * release, boost high and nwl low
 * boost_row sits at the bottom of each stack, because it comes first and leaves the middle node discharged
@@ -88,3 +82,14 @@ xnpu2 pull_up_mid sel_n vss vss sg13_lv_nmos w=2u l=0.13u
 xpnwl nwl pull_up_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; sees vdd minus nwl from gate to drain
 
 .ends wordline_driver
+
+* the row's boost gate, the only part of a row that the global boost reaches
+* only the selected row's release gates switch with the global boost, which sees 1.1 um a row
+.subckt wordline_boost_gate sel boost boost_row vdd vss
+xpboost1 boost_row_n boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; with xnboost1 the 1.1 um a row on the global boost
+xpboost2 boost_row_n sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds boost_row_n high in an idle row
+xnboost1 boost_row_n boost boost_mid vss sg13_lv_nmos w=0.6u l=0.13u ; two in series, about the pmos strength
+xnboost2 boost_mid sel vss vss sg13_lv_nmos w=0.6u l=0.13u ; as xnboost1
+xpboostrow boost_row boost_row_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives the release gates and the 4 um release edge device
+xnboostrow boost_row boost_row_n vss vss sg13_lv_nmos w=1u l=0.13u ; falling edge not timed
+.ends wordline_boost_gate
