@@ -16,9 +16,11 @@ cbl bl vss 30f
 cblb blb vss 30f
 
 * restore, development window, sense enable and reset through kit buffers, in the macro's order
-vrestore restore_source 0 pwl(0 0 0.4n 0 0.45n {vdd} 8.2n {vdd} 8.25n 0)
-vdevelop develop_source 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0 7.5n 0 7.55n {vdd})
-vsae sae_source 0 pwl(0 0 3n 0 3.05n {vdd} 8n {vdd} 8.05n 0)
+* q and qb are read 1.85 ns after sense enable; against reading them 4.35 ns after it, with every
+* later edge 2.5 ns later, samples 1 to 6 at tt, ss and ff gave the same offsets to the printed digit
+vrestore restore_source 0 pwl(0 0 0.4n 0 0.45n {vdd} 5.7n {vdd} 5.75n 0)
+vdevelop develop_source 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0 5n 0 5.05n {vdd})
+vsae sae_source 0 pwl(0 0 3n 0 3.05n {vdd} 5.5n {vdd} 5.55n 0)
 vrst rst_source 0 pwl(0 0 0.2n 0 0.25n {vdd})
 xbrestore restore_n restore_source vbench vss sg13g2_buf_2
 xbdevelop develop_n develop_source vbench vss sg13g2_buf_2
@@ -66,17 +68,17 @@ while step < 12
   alterparam dv = $&mid
   reset
   destroy all
-  tran 50p 8.6n
+  tran 50p 6.1n
 
   * a failed measure leaves its negative placeholder, which reads as unresolved
   let vq = -1
   let vqb = -1
   let vdout = -1
   let vsupply = -1
-  meas tran vq find v(q) at=7.4n
-  meas tran vqb find v(qb) at=7.4n
-  meas tran vdout find v(dout) at=8.55n
-  meas tran vsupply find v(vdd) at=8.55n
+  meas tran vq find v(q) at=4.9n
+  meas tran vqb find v(qb) at=4.9n
+  meas tran vdout find v(dout) at=6.05n
+  meas tran vsupply find v(vdd) at=6.05n
   let reads_one = 0
   let reads_one = vdout gt 0.5 * vsupply
   let step_valid = 0
