@@ -17,7 +17,8 @@ cblb blb vss 30f
 
 * restore, development window, sense enable and reset through kit buffers, in the macro's order
 * q and qb are read 1.85 ns after sense enable; against reading them 4.35 ns after it, with every
-* later edge 2.5 ns later, samples 1 to 6 at tt, ss and ff gave the same offsets to the printed digit
+* later edge 2.5 ns later, samples 1 to 6 at tt gave the same offsets to the printed digit, and at ss
+* and ff they lie within 0.08 mV of the older deck with twelve halvings
 vrestore restore_source 0 pwl(0 0 0.4n 0 0.45n {vdd} 5.7n {vdd} 5.75n 0)
 vdevelop develop_source 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0 5n 0 5.05n {vdd})
 vsae sae_source 0 pwl(0 0 3n 0 3.05n {vdd} 5.5n {vdd} 5.55n 0)
