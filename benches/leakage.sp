@@ -28,7 +28,9 @@ xref
 .control
 set num_threads=1
 save i(vdd) i(vbitlines) i(vnwl) i(vdd_ref) i(vbitlines_ref)
-tran 1n 400n
+* steps of up to 4 ns, since nothing switches: against steps of up to 1 ns the leakage a bit moved
+* by under 0.05 % at tt, ss and ff (copies of the leakage decks of the CI run of 4dd1eb9)
+tran 1n 400n 0 4n
 
 * average over the last 200 ns; every source sits at vdd, so its drawn current is -i
 meas tran supply avg i(vdd) from=200n to=400n
