@@ -10,7 +10,11 @@ set num_threads=1
 
 * state at the first clock edge
 stop when time > 5n
-tran 100p 185n
+* steps of up to 400 ps, which only the quiet end of each cycle reaches: halving the limit moved
+* the first read by at most 4 ps and 0.6 mV at tt and at ss, ff, sf and fs, -20 and 85 C (15 ns
+* copies of the macro decks of the CI run of 4dd1eb9), and the whole pattern at ss, -20 C by 0 ps
+* and 0.1 mV; against a 100 ps limit the run took 3.8 % less
+tran 100p 185n 0 400p
 set filetype=ascii
 write first_edge.raw
 delete all

@@ -30,11 +30,17 @@ xram clk rst_n ce we
 
 .options klu
 * trapezoidal integration with a truncation tolerance of 0.5 (ngspice's default is 7): at the
-* default settings the kit's transistors never limit the step, which then equals the 100 ps limit
-* and makes every edge late; with these the first read at ss, -20 and 85 C lands within 15 ps and
-* 1.2 mV of a run at a hundredth of the charge tolerance, and halving the limit moves it by at
-* most 7 ps and 1.0 mV (a tolerance of 1 was 51 ps late)
+* default settings the kit's transistors never limit the step, which then equals the step limit
+* and makes every edge late; with these and a 100 ps limit the first read at ss, -20 and 85 C lands
+* within 15 ps and 1.2 mV of a run at a hundredth of the charge tolerance, and halving the limit
+* moves it by at most 7 ps and 1.0 mV (a tolerance of 1 was 51 ps late); the macro deck's 400 ps
+* limit puts it 4 ps and 0.6 mV further at ss, -20 C
 .option method=trap trtol=0.5
+* the operating point's first direct iteration always meets a singular matrix at an open
+* write-driver node and falls back to gmin stepping; skipping it reaches the same solution,
+* every node equal to the printed digit, and a 0.3 ns copy of the ss, -20 C deck takes 59 s
+* against 65 s
+.option noopiter
 .save v(clk)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xram.sae)
