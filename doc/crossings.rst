@@ -43,16 +43,16 @@ ff_hot_low and ff_cold_high give the same runs.
 NWL bootstrap
 -------------
 
-Run::
+Run (commit a1ec18b, with the bench's 10 ps step limit under a truncation tolerance of 1)::
 
-   signoff sim -j 1 --samples 0 benches/crossings.toml nwl \
-       --corner ff_hot_low,ff_cap_high,ss_cap_low
+   signoff sim -j 6 --samples 0 benches/crossings.toml nwl \
+       --corner ss_cap_low,ff_hot_low,ff_cold_high,ff_cap_high
 
 The wordline driver, decoder and cells are schematic. The row and bitline loads in the bench are
 the extracted wire capacitances of the drawn array, lumped. Each figure is the worse of the row
 read holding 0s and holding 1s. The rows are: oxide at most 1.65 V, NWL at most -0.2 V and read
-current at least 3.5 uA. The bench ran with its 10 ps step limit under a truncation tolerance of
-1 (commit e6843e0); ff_cold_high gives the same runs as ff_hot_low here and was not repeated.
+current at least 3.5 uA. The rows sweep vdd and temperature at each crossing, so ff_cold_high
+gives the same runs as ff_hot_low and is not repeated in the table.
 
 .. list-table::
    :header-rows: 1
@@ -66,94 +66,94 @@ current at least 3.5 uA. The bench ran with its 10 ps step limit under a truncat
    * - ff, bcs
      - 1.08
      - -20
-     - 1.327
-     - -0.247
-     - 9.96
+     - 1.329
+     - -0.249
+     - 10.19
    * - ff, bcs
      - 1.08
      - 85
-     - 1.321
-     - -0.240
-     - 11.19
+     - 1.322
+     - -0.242
+     - 11.30
    * - ff, bcs
      - 1.32
      - -20
-     - 1.613
-     - -0.293
-     - 21.97
+     - 1.616
+     - -0.295
+     - 22.33
    * - ff, bcs
      - 1.32
      - 85
-     - 1.606
-     - -0.286
-     - 21.15
+     - 1.608
+     - -0.288
+     - 21.26
    * - ff, wcs
      - 1.08
      - -20
-     - 1.341
-     - -0.261
-     - 10.57
+     - 1.340
+     - -0.260
+     - 10.73
    * - ff, wcs
      - 1.08
      - 85
-     - 1.333
-     - -0.253
-     - 11.65
+     - 1.332
+     - -0.252
+     - 11.71
    * - ff, wcs
      - 1.32
      - -20
      - 1.630
      - -0.310
-     - 22.99
+     - 23.25
    * - ff, wcs
      - 1.32
      - 85
      - 1.621
      - -0.301
-     - 21.82
+     - 21.85
    * - ss, bcs
      - 1.08
      - -20
-     - 1.340
+     - 1.341
      - -0.260
-     - 3.67
+     - 3.81
    * - ss, bcs
      - 1.08
      - 85
      - 1.334
-     - -0.254
-     - 5.11
+     - -0.253
+     - 5.21
    * - ss, bcs
      - 1.32
      - -20
-     - 1.627
-     - -0.307
-     - 11.53
+     - 1.628
+     - -0.308
+     - 11.82
    * - ss, bcs
      - 1.32
      - 85
-     - 1.620
+     - 1.621
      - -0.300
-     - 12.25
+     - 12.43
 
 Every row holds at every crossing. The margins are small at three points: the oxide at ff devices
 with the MIM high, 1.32 V and -20 C (20 mV), the read current at ss devices with the MIM low,
-1.08 V and -20 C (0.17 uA), and the NWL level at ff devices with the MIM low, 1.08 V and 85 C
-(40 mV). The kick depth still scales with vdd, so the oxide at 1.32 V and the read current at
-1.08 V remain the two ends of one window.
+1.08 V and -20 C (0.31 uA), and the NWL level at ff devices with the MIM low, 1.08 V and 85 C
+(42 mV). The kick depth still scales with vdd, so the oxide at 1.32 V and the read current at
+1.08 V remain the two ends of one window. The sign-off corners themselves put the oxide highest at
+ss devices with the MIM high, 1.32 V, -20 C (1.641 V, ``signoff sim`` of the nwl bench at ss on
+the same commit).
 
 Read current spread
 -------------------
 
-Run (commit d529d9a, with the bench's 10 ps step limit under a truncation tolerance of 1)::
+Run (commit a1ec18b, with the bench's 10 ps step limit under a truncation tolerance of 1)::
 
-   signoff sim -j 3 benches/crossings.toml nwl --corner ss --samples 30
+   signoff sim -j 5 benches/crossings.toml nwl --corner ss --samples 30
 
 Thirty fixed-seed mismatch samples of the ``nwl`` bench at ss (MIM wcs, 1.08 V, -20 C), schematic,
-against mean minus 3 sigma of at least 3.5 uA. Samples 15 and 16 stop at the transient's initial
-operating point with every node voltage not a number (timestep too small at the first node of an
-input buffer), so the figures are from the other 28. The cause of the invalid solution was not
-found.
+against mean minus 3 sigma of at least 3.5 uA. Every sample ran (on commit d529d9a samples 15 and
+16 had stopped at their operating point, and its figures were over the other 28).
 
 .. list-table::
    :header-rows: 1
@@ -163,13 +163,18 @@ found.
      - Sigma (uA)
      - Mean minus 3 sigma (uA)
      - Lowest sample (uA)
-   * - 28 of 30
+   * - 30 of 30
+     - 3.956
+     - 0.200
+     - 3.357
+     - 3.585
+   * - 28 of 30, commit d529d9a
      - 3.828
      - 0.206
      - 3.210
      - 3.421
 
-The row is missed. Without mismatch the same point gives 4.02 uA, so the kick depth that the oxide
+The row is missed. Without mismatch the same point gives 4.09 uA, so the kick depth that the oxide
 row allows does not cover the mismatch of the access chain.
 
 Margins, offset and leakage
