@@ -484,8 +484,17 @@ The kit's transistors never limited the time step.
    hundredth of the charge tolerance, and halving the limit moves them by 0 ps and 0 mV (-20 C)
    and 7 ps and 1.0 mV (85 C), at about 1.25 times the Newton iterations of a tolerance of 1 over
    a read. The macro, power and reset decks use trapezoidal integration with a truncation
-   tolerance of 0.5 at the 100 ps limit. The power bench's figure was not run again at half the
-   limit under these settings.
+   tolerance of 0.5 at the 100 ps limit.
+
+   At that tolerance the limit matters only in the quiet end of each cycle, so the macro deck
+   now allows 400 ps, which saves 3.8 % of a run. In 15 ns copies of the macro decks of the CI
+   run of 4dd1eb9 (first read from the worst inner-node state, code 1), halving 400 ps moved
+   sense enable, dout and the differential by at most 1 ps and 0.3 mV at tt, ss, ff and sf, -20
+   and 85 C, and by 4 ps and 0.6 mV at fs, -20 C; the whole macro pattern at ss, -20 C gave 3.577
+   ns and 120.3 mV at 400 ps, 3.577 ns and 120.4 mV at 200 ps and 3.573 ns and 119.7 mV at 100 ps.
+   The power deck keeps 100 ps: halving it moved the average power of the whole tt pattern from
+   0.34899 to 0.34895 mW and each block's energy by at most 0.0002 pJ a cycle. The reset deck
+   allows 10 ns through its clock stop, where its reads land within 1 ps of a 1 ns limit.
    Changing the tolerances with ``option`` in the middle of a run had no effect, and a 250 ps
    step limit saved 4%.
 
