@@ -112,15 +112,22 @@ xr2 r1 r2 vdd vss timing_small
 xr3 r2 r3 vdd vss timing_small
 xr4 r3 r4 vdd vss timing_small
 xnacc rd wr idle vdd vss timing_nor2
-xacc idle access vdd vss timing_inv
+* ready is r4 and (rd or wr) in one gate, so a falling rd or wr reaches ready_n straight from the
+* register and holds it high before r4 rises on a cycle with ce low
 xpx ready_n r4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; as the predecoder gate
-xpy ready_n access vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xprd ready_p rd vdd vdd sg13_lv_pmos w=1u l=0.13u ; two in series, each twice xpx
+xpwr ready_n wr ready_p vdd sg13_lv_pmos w=1u l=0.13u ; as xprd
 xnx ready_n r4 ready_mid vss sg13_lv_nmos w=0.8u l=0.13u
-xny ready_mid access vss vss sg13_lv_nmos w=0.8u l=0.13u
+xnrd ready_mid rd vss vss sg13_lv_nmos w=0.8u l=0.13u ; either input completes the stack, as xnx
+xnwr ready_mid wr vss vss sg13_lv_nmos w=0.8u l=0.13u ; as xnrd
 xpready ready ready_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xnready ready ready_n vss vss sg13_lv_nmos w=1.2u l=0.13u
 cready ready vss 5f ; predecode line
-xskip r4 idle idle_end_n vdd vss timing_nand2
+* the idle-cycle end waits two more stages, so that on an access after an idle cycle idle has
+* fallen before the end can fire
+xr5 r4 r5 vdd vss timing_small
+xr6 r5 r6 vdd vss timing_small
+xskip r6 idle idle_end_n vdd vss timing_nand2
 
 * wordline enable, boost and sense start
 * the end of the access drops wl_en directly, and reset through the latch; a read drops it at sae,

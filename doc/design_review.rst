@@ -250,15 +250,17 @@ stand-ins built to the architecture, and its figures are orders of magnitude.
        falls, at every corner run. With 17 to 50 fF more on rd and wr the wordline enable fires on
        a ce-low cycle or the access after an idle cycle is dropped.
      - margin (breaks with extracted rd and wr wires)
-     - Not repaired. The idle clear should come from a later replica tap or from a flop.
-     - Pending row ``replica_race``. No sign-off pattern has ce-low cycles. Copies of the macro
-       deck of commit d529d9a (extracted array, 10 ps step, 27 ns) with a read at the first
-       edge, ce low at the second and a write at the third ran at ss and ff, -20 and 85 C. The
-       replica's last stage rises 31 to 64 ps before the registered access signal falls on the
-       ce-low cycle, and from 6 ps before to 10 ps after idle falls on the accesses after reset and
-       after the idle cycle. Gate delay filters both overlaps: ``ready`` peaks at 4 to 14 mV and
-       wl_en stays low on the ce-low cycle, and both accesses run, so the race holds there with
-       a margin that was not measured.
+     - Repaired: ``ready`` is one gate of the replica and (rd or wr), so a falling rd or wr
+       reaches it from the register without the NOR and inverter, and the idle-cycle end takes
+       the replica two stages later.
+     - No sign-off pattern has a ce-low cycle after an access; the reset pattern has a read after
+       an idle cycle. Copies of the macro deck with ce low on the second cycle (36 ns) and of the
+       reset deck (30 ns), extracted array, ss and ff, -20 and 85 C, before and after the repair:
+       the replica rose 31 to 64 ps before access fell and ready_n dipped to 0.87 to 0.92 V;
+       now it rises 27 ps (ff, 85 C) to 76 ps (ss, -20 C) after rd falls and ready_n stays at
+       its level on a cycle with nothing to race. The idle-cycle end fired from 7 ps before to
+       12 ps after idle fell and now fires 29 to 105 ps after it. The margins at ff are under
+       40 ps; a wire load on rd and wr that the periphery layout would add is not modelled.
    * - v3
      - ``ready`` glitches to 0.03 to 0.26 V on a ce-low cycle after a read.
      - margin

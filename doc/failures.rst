@@ -259,6 +259,20 @@ The precharge waited for a wordline end that had moved.
    precharge on 0.46 ns after WL falls at ss, -20 C, code 1, and 0.15 ns after it at ff, -20 C
    (copies of the macro deck, extracted array).
 
+The replica raced the registered access signals.
+   The replica of the address path rises with the registered rd and wr, but the access signal
+   formed from them took a NOR and an inverter more. On a ce-low cycle after a read its last
+   stage rose 63 and 64 ps (ss, -20 and 85 C) and 31 ps (ff, 85 C) before access fell, and
+   ready_n dipped to 0.87 to 0.92 V; on the read after an idle cycle it rose from 7 ps before to
+   12 ps after idle fell, and the idle-cycle end dipped to 1.04 V at ss and 1.24 V at ff. ready is now one gate of r4 and
+   (rd or wr), so a falling rd reaches ready_n from the register, and the idle-cycle end takes
+   the replica two stages later. In copies of the macro deck with ce low on the second cycle
+   and of the reset deck (30 to 36 ns, extracted array, ss and ff, -20 and 85 C), r4 rises 27 ps
+   (ff, 85 C) to 76 ps (ss, -20 C) after rd falls, ready_n stays where it sits on a cycle with
+   nothing to race (1.04 V at ss, 1.27 V at ff), the idle-cycle end fires 29 to 105 ps after
+   idle falls, and the first read is 41 ps sooner at ss, -20 C because ready no longer waits for
+   the NOR.
+
 Code 2 misses the 3.6 ns goal at ss, -20 C.
    Three states of the sequence were run at code 2 (15 ns copies of the ss macro deck, first read
    from the worst inner-node state, extracted array): d1fdf10, 4.255 ns (-20 C) and 4.335 ns (85
@@ -436,6 +450,25 @@ The macro transient costs twice its budget.
    and 15.2 CPU minutes at ss, 85 and -20 C), with access 15 ps later. A 1 ns step limit stopped
    at 2.7 ns with a timestep too small. The macro benches keep the 100 ps limit, and the row stays
    open.
+
+CI took 356.6 CPU minutes against 300.
+   The clean-clone CI run of 4dd1eb9 spent 205 simulator minutes on the eleven macro transients
+   and about 150 on the rest. The macro runs cannot lose a corner, a cycle or a tolerance, so the
+   other benches were made cheaper where they simulated what their figures do not use, and each
+   change was run against the old deck:
+
+   - nwl: the fifteen idle rows, of which only the boost gate switches, became those gates: 25 s
+     a run against 60 to 75 s, every figure the same to the printed digit at ss and ff.
+   - snm and write_margin: the wordline driver and its row set the NWL level in a first
+     transient and were then still evaluated at every point of the sweeps; ``alterparam`` with
+     ``.if`` now rebuilds the deck without them, and the first transient stops at 3 ns, after the
+     deepest NWL point of all 480 runs of that CI run: 2.2 and 2.1 s a run against 3.9 and 4.6
+     s, margins within 0.1 mV (one write margin 1.3 mV lower, one step of the ramp).
+   - sa_offset: ten halvings in place of twelve and the later edges 2.5 ns sooner: 7.5 s a run
+     against 11.2 s, offsets within 0.08 mV.
+   - leakage: a 4 ns step limit, figures within 0.05 %; reset: 10 ns through the clock stop,
+     dout edges within 1 ps; macro: a 400 ps limit (3.8 %) and no direct operating-point
+     iteration (about 6 s a run).
 
 The macro bench's 100 ps step makes sense enable late.
    Copies of the macro deck run for 15 ns at ss, -20 C, code 1 (first read, word 1, extracted
