@@ -638,8 +638,7 @@ findings; the last column says what covers each on the built macro.
      - minor
      - Open the isolation from a later event, or gate the latch inputs with sae.
      - ``write_read`` checks dout after each read; the macro pattern has reads followed by
-       writes at every corner. The margin is not measured (``replica_race`` in
-       ``signoff/pending``).
+       writes at every corner. The margin is not measured.
    * - f7
      - Idle cycles (ce low) still toggle pch_n and the timing block, about 0.2 pJ a cycle
        (est.), against the plan's statement that only the registers switch.

@@ -274,20 +274,22 @@ The replica raced the registered access signals.
    the NOR.
 
 Code 2 misses the 3.6 ns goal at ss, -20 C.
-   Three states of the sequence were run at code 2 (15 ns copies of the ss macro deck, first read
+   Four states of the sequence were run at code 2 (15 ns copies of the ss macro deck, first read
    from the worst inner-node state, extracted array): d1fdf10, 4.255 ns (-20 C) and 4.335 ns (85
    C); d529d9a, after the read-end rework, 4.244 and 4.321 ns; b532c3c, after the delay line was
    entered at the code's tap (about 0.15 ns a code) and the NWL half of the row driver got one
-   pull-down enable stage, 3.72 and 3.62 ns at a truncation tolerance of 0.5. The goal is 3.6 ns
-   for codes 1 and 2, with at least 100 mV at sense enable for both, also with the MIM low. At ss,
-   -20 C the bitlines split by about 90 mV/ns at sense enable (13.7 mV a code), code 1 gives 117.6
-   mV at 3.57 ns and 106.2 mV with the MIM low, and sense enable to dout takes 0.28 ns. Code 1 can
-   come at most about 0.07 ns sooner before the MIM-low differential falls under 100 mV, so code 2
-   would land at 3.6 ns only with code 1 at that floor and a code step of 0.10 ns, which leaves no
-   margin at all; the goal needs the read path itself faster: about 0.12 ns less from the clk pin
-   to WL (0.95 ns to wl_en, of which the replica of the address path takes 0.22 ns and the enable
-   gate and its driver 0.18 ns) or a faster development. Neither is built: the replica cannot be
-   shortened while replica_race is open.
+   pull-down enable stage, 3.72 and 3.62 ns at a truncation tolerance of 0.5; 760402a, after the
+   replica repair, which lets ready follow the registers directly, 3.680 and 3.570 ns (135.2 and
+   182.3 mV). The goal is 3.6 ns for codes 1 and 2, with at least 100 mV at sense enable for both,
+   also with the MIM low; it is met at 85 C and missed by 80 ps at -20 C. At ss, -20 C the bitlines
+   split by about 90 mV/ns at sense enable (about 14 mV a code), code 1 gives 121.3 mV at 3.532 ns
+   (106.2 mV with the MIM low on b532c3c, not run again), and sense enable to dout takes 0.28 ns.
+   Code 1 can come at most about 0.07 ns sooner before the MIM-low differential falls under 100 mV,
+   so code 2 would land at 3.6 ns only with code 1 at that floor and a code step of under 0.1 ns,
+   which leaves no margin; the goal needs the read path itself faster by about 0.08 ns, from the
+   clk pin to WL (0.90 ns to wl_en, of which the replica of the address path and the ready gate
+   take about 0.2 ns and the enable gate and its driver 0.18 ns) or in the development. Neither is
+   built: a shorter replica would eat the 27 ps by which it now trails a falling rd at ff, 85 C.
 
 Sense-enable delay line
 -----------------------
