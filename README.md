@@ -113,59 +113,61 @@ the 8 cores, set the wall time; they are over the plan's 6 CPU minutes a run (`m
 ## Access at ss
 
 The read of word 1 at ss, 1.08 V, -20 C, code 1, from the worst inner-node state, on the
-extracted array, with times from the clk pin. These times come from a 47 ns copy of the ss macro
-deck of commit b532c3c with more probes, at the benches' integration settings (trapezoidal, a
-truncation tolerance of 0.5, a 100 ps step limit).
+extracted array, with times from the clk pin. These times come from a 15 ns copy of the ss macro
+deck of commit 760402a with more probes, at the macro bench's integration settings (trapezoidal, a
+truncation tolerance of 0.5, a 400 ps step limit).
 
 | event | time (ns) |
 |---|---|
-| rd from the interface register | 0.45 |
+| rd from the interface register | 0.46 |
 | access latch output (act) | 0.55 |
-| precharge off | 0.73 |
-| replica of the address path ready | 0.77 |
-| wl_en rises | 0.95 |
-| sense start | 1.00 |
-| row select | 1.14 |
-| boost | 1.18 |
-| isolation opens (develop_n falls) | 1.21 |
-| WL rises | 1.29 |
-| NWL falls | 1.49 |
-| sense enable (differential 117.6 mV on column 0) | 3.29 |
-| wl_en falls | 3.54 |
-| dout1 settles | 3.57 |
-| row select falls | 3.82 |
-| WL falls | 4.23 |
-| NWL back up | 4.37 |
-| precharge on | 4.69 |
-| sense enable falls | 4.92 |
-| amplifier restore (restore_n falls) | 5.21 |
+| precharge off | 0.71 |
+| replica of the address path ready | 0.72 |
+| wl_en rises | 0.90 |
+| sense start | 0.95 |
+| row select | 1.08 |
+| boost | 1.13 |
+| isolation opens (develop_n falls) | 1.16 |
+| WL rises | 1.24 |
+| NWL falls | 1.44 |
+| sense enable (differential 121.3 mV on column 0) | 3.25 |
+| wl_en falls | 3.50 |
+| dout1 settles | 3.53 |
+| row select falls | 3.77 |
+| WL falls | 4.17 |
+| NWL back up | 4.33 |
+| precharge on | 4.64 |
+| sense enable falls | 4.88 |
+| amplifier restore (restore_n falls) | 5.18 |
 
-The read bitline falls to 0.858 V from 1.08 V before WL ends. At ff, 1.32 V, -20 C (a 27 ns
-copy of the ff deck of the same commit, same settings) sense enable comes at 1.28 ns with 260 mV,
-dout1 at 1.38 ns, WL falls at 1.67 ns and the precharge returns at 1.82 ns.
+The read bitline falls to 0.856 V from 1.08 V before WL ends. At ff, 1.32 V, -20 C (a 27 ns
+copy of the ff deck of commit b532c3c, before the replica repair, 100 ps step limit) sense enable
+comes at 1.28 ns with 260 mV, dout1 at 1.38 ns, WL falls at 1.67 ns and the precharge returns at
+1.82 ns.
 
 ## Trim codes at ss
 
 Each code's first read from the worst inner-node state, in 15 ns copies of the ss macro deck of
-commit b532c3c with the trim code changed (extracted array, the benches' integration settings).
-The access time is the clk pin to dout1, and the differential is the smaller of columns 0 and 1
-at sense enable. The last rows are the MIM-low crossing: ss devices with the MIM capacitors and
-resistors at their low corner (bcs).
+commit 760402a with the trim code changed (extracted array, the macro bench's integration
+settings). The access time is the clk pin to dout1, and the differential is the smaller of
+columns 0 and 1 at sense enable. The last rows are the MIM-low crossing: ss devices with the MIM
+capacitors and resistors at their low corner (bcs), run on commit b532c3c, before the replica
+repair, which made the first read 41 ps sooner and was not run at this crossing.
 
 | code | access at -20 C (ns) | differential at -20 C (mV) | access at 85 C (ns) | differential at 85 C (mV) |
 |---|---|---|---|---|
-| 0 | 3.43 | 104.5 | 3.33 | 141.6 |
-| 1 (production) | 3.57 | 117.6 | 3.47 | 160.0 |
-| 2 | 3.72 | 131.3 | 3.62 | 178.6 |
-| 3 | 3.86 | 144.4 | 3.76 | 197.1 |
-| 1, MIM low | 3.57 | 106.2 | | |
-| 2, MIM low | 3.71 | 117.8 | | |
+| 0 | 3.39 | 108.1 | | |
+| 1 (production) | 3.53 | 121.3 | 3.43 | 163.9 |
+| 2 | 3.68 | 135.2 | 3.57 | 182.3 |
+| 3 | 3.83 | 148.7 | | |
+| 1, MIM low (b532c3c) | 3.57 | 106.2 | | |
+| 2, MIM low (b532c3c) | 3.71 | 117.8 | | |
 
-Codes 1 and 2 carry at least 100 mV at ss, at both temperatures and with the MIM low, and every
-code from 0 to 3 reads its first word within 4.0 ns. Code 2 misses the 3.6 ns goal by 0.12 ns at
--20 C (the `access_sequence` row of `signoff/pending`). Only code 1 runs the whole macro pattern.
-Halving the step limit moves these figures by at most 7 ps and 1.0 mV (code 1, both
-temperatures).
+Codes 1 and 2 carry at least 100 mV at ss, at both temperatures and with the MIM low, and codes 0
+to 3 read their first word within 4.0 ns at -20 C (codes 0 and 3 were not run at 85 C on this
+commit). Code 2 misses the 3.6 ns goal by 0.08 ns at -20 C and meets it at 85 C (the
+`access_sequence` row of `signoff/pending`). Only code 1 runs the whole macro pattern. Halving the
+400 ps step limit moves the first read at code 1 by at most 4 ps and 0.6 mV at every corner.
 
 ## Energy a cycle at tt
 
