@@ -5,7 +5,7 @@ CONFIG = signoff/sourdine.toml
 
 GENERATED = cells/sourdine_ctrl.sp cells/sourdine_ram.sp cells/array.sp benches/array_6t.sp \
 	benches/macro_stimulus.inc benches/power_stimulus.inc benches/reset_stimulus.inc \
-	benches/macro_background.ic benches/power_background.ic benches/reset_background.ic \
+	benches/macro_background.inc benches/power_background.inc benches/reset_background.inc \
 	benches/leakage_background.ic benches/macro_pattern.csv benches/power_pattern.csv \
 	benches/reset_pattern.csv
 

@@ -2,6 +2,7 @@
 """Write the .ic files that store each macro bench's background in the array."""
 
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,29 @@ UNSET_CHECKED = ("macro", "power")
 INNER_ONE_SIDE = "0"
 INNER_ZERO_SIDE = "{vdd}"
 INNER_SET = ("macro", "reset")
+
+# a node given by .ic costs the operating point about 0.1 s of CPU, because ngspice forces it on
+# every iteration; a behavioural source that pulls each node to its value through 10 ohm while
+# the hold line is 1 sets the same state for about a tenth of that, and draws no current once the
+# hold line is 0, long before reset ends at 2 ns
+HOLD = "background_hold"
+HOLD_SOURCE = f"v{HOLD} {HOLD} 0 pwl(0 1 0.1n 1 0.15n 0)"
+
+
+def held(lines):
+    """The .ic lines among lines as hold sources, with the hold line's source first."""
+    out = [HOLD_SOURCE]
+    for line in lines:
+        if not line.startswith(".ic "):
+            out.append(line)
+            continue
+        pairs = re.findall(r"v\(([^)]+)\)=(\S+)", line)
+        if not pairs or line.count("v(") != len(pairs):
+            raise ValueError(f"unread .ic line: {line}")
+        for node, value in pairs:
+            out.append(f"b{HOLD}_{len(out)} {node} 0 i = v({HOLD})*(v({node})-{value})*0.1")
+    return out
+
 
 # the macro benches simulate the flat extraction of the drawn array, whose inner nets are named
 # cell_node (xr0c0_q); signoff renames one level of hierarchy (xarray.xr0c0.q) but not the two of
@@ -61,7 +85,7 @@ def main():
         if name in UNSET_CHECKED:
             lines += [f".save v(xram.xarray.xr{row}c{column}{JOINT}q) v(xram.xarray.xr{row}c{column}{JOINT}qb)"
                       for row in range(stimulus.WORDS) for column in range(stimulus.BITS)]
-        (HERE / f"{name}_background.ic").write_text("\n".join(header + lines) + "\n")
+        (HERE / f"{name}_background.inc").write_text("\n".join(header + held(lines)) + "\n")
 
     # checkerboard in the leakage bench's array and in its 6t reference
     words = [0x5555, 0xAAAA] * (stimulus.WORDS // 2)

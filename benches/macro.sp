@@ -1,6 +1,6 @@
 sourdine-ram macro bench, checkerboard and its inverse in words 0, 5, 10 and 15 at 100 MHz
 .include $ROOT/benches/macro_stimulus.inc
-.include $ROOT/benches/macro_background.ic
+.include $ROOT/benches/macro_background.inc
 .include $ROOT/benches/macro_harness.inc
 
 .save v(xram.bl0) v(xram.blb0) v(xram.bl1) v(xram.blb1) v(xram.bl2) v(xram.blb2) v(xram.bl3) v(xram.blb3) v(xram.bl4) v(xram.blb4) v(xram.bl5) v(xram.blb5) v(xram.bl6) v(xram.blb6) v(xram.bl7) v(xram.blb7) v(xram.bl8) v(xram.blb8) v(xram.bl9) v(xram.blb9) v(xram.bl10) v(xram.blb10) v(xram.bl11) v(xram.blb11) v(xram.bl12) v(xram.blb12) v(xram.bl13) v(xram.blb13) v(xram.bl14) v(xram.blb14) v(xram.bl15) v(xram.blb15)

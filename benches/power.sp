@@ -1,6 +1,6 @@
 sourdine-ram power bench, alternating reads and writes at 100 MHz
 .include $ROOT/benches/power_stimulus.inc
-.include $ROOT/benches/power_background.ic
+.include $ROOT/benches/power_background.inc
 .include $ROOT/benches/macro_harness.inc
 
 .save i(vsupply_array) i(vsupply_rows) i(vsupply_decoder) i(vsupply_timing) i(vsupply_delay) i(vsupply_clock) i(vsupply_ctrl) i(vsupply_precharge) i(vsupply_write) i(vsupply_sense) i(vsupply_latch)

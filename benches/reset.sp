@@ -1,6 +1,6 @@
 sourdine-ram reset bench, reset during a write to word 5, then reads after a 1 us clock stop
 .include $ROOT/benches/reset_stimulus.inc
-.include $ROOT/benches/reset_background.ic
+.include $ROOT/benches/reset_background.inc
 .include $ROOT/benches/macro_harness.inc
 
 .control

@@ -49,7 +49,8 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
      - With no initial state the 192 cells never written start at their metastable point and
        draw crowbar current, about 0.16 mW in all.
      - moderate
-     - Every storage node set by ``.ic`` to a stated background in the macro and power benches.
+     - Every storage node set to a stated background in the macro and power benches (hold
+       sources through the operating point, generated beside the patterns).
      - Rows ``unset_nodes_macro`` and ``unset_nodes_power`` (zero nodes between 20% and 80% of
        vdd at the first clock edge).
    * - 6

@@ -540,6 +540,19 @@ A node set in place of .ic lost the array's state.
    from the cell, which costs about 30 s less CPU a run at ss with every node still on its rail
    at the first edge.
 
+   The .ic nodes still cost each macro-sized run about 37 s. A 0.3 ns copy of the ss, -20 C macro
+   deck took 11 s of analysis without its 352 ``.ic`` lines against 50 s with them, at the same
+   250 gmin iterations: ngspice forces each .ic node on every iteration. The macro, power and
+   reset backgrounds are now behavioural current sources that pull each node to its value through
+   10 ohm while a hold line is 1 and carry no current once it falls to 0 at 0.15 ns, before reset
+   ends. In 6 ns copies the storage and inner nodes came out equal to the ``.ic`` run to 10 uV at
+   0 ns, 0.2 ns and 4.9 ns, and the run took 33 s against 71 s; the whole macro pattern at ss,
+   -20 C gave the same 3.532 ns and 120.3 mV, the reset pattern at ss the same counts with every
+   dout edge within 2 ps, and the power bench the same energy in every group but the two that the
+   replica repair of the same commit changed. The leakage bench keeps ``.ic``,
+   because signoff renames its one-level node names for the extraction, which it does not do in
+   a source line.
+
 Layout
 ------
 

@@ -244,7 +244,9 @@ array (`signoff/array.toml`) and then the macro (`signoff/sourdine.toml`). It ne
 `make crossings` runs the block benches (nwl, snm, write_margin, sa_offset, leakage) and the
 macro bench beyond the sign-off corners, at the crossings of `benches/crossings.toml`: ff devices
 at 1.08 V and 85 C, ff at 1.32 V and -20 C, ff devices with the MIM capacitor high at 1.32 V, and
-ss devices with the MIM capacitor low at 1.08 V and -20 C. It is not part of CI, and it was last run on commit d529d9a (`doc/crossings.rst`).
+ss devices with the MIM capacitor low at 1.08 V and -20 C. It is not part of CI. The nwl
+crossings and the 30-sample read-current spread were last run on commit a1ec18b, the other
+benches on commit d529d9a (the Crossings page in `doc/`).
 
 ## Pins
 
