@@ -548,8 +548,9 @@ A node set in place of .ic lost the array's state.
    ends. In 6 ns copies the storage and inner nodes came out equal to the ``.ic`` run to 10 uV at
    0 ns, 0.2 ns and 4.9 ns, and the run took 33 s against 71 s; the whole macro pattern at ss,
    -20 C gave the same 3.532 ns and 120.3 mV, the reset pattern at ss the same counts with every
-   dout edge within 2 ps, and the power bench the same energy in every group but the two that the
-   replica repair of the same commit changed. The leakage bench keeps ``.ic``,
+   dout edge within 2 ps, and the power bench the same energy in every group but the timing block
+   and the registers, which the replica repair (760402a) changed and which were not run with
+   ``.ic`` after it. The leakage bench keeps ``.ic``,
    because signoff renames its one-level node names for the extraction, which it does not do in
    a source line.
 
