@@ -514,7 +514,12 @@ worst inner-node state, extracted array, at the benches' integration settings.
      - moderate
      - The .ic lines set q alone (qb follows), about 30 s less an operating point. The
        trapezoidal settings cost more than the old 100 ps runs, so the CI prints its minutes by
-       bench.
+       bench. The CI run of 4dd1eb9 took 356.6 CPU minutes; the block benches then stopped
+       evaluating what their figures do not use (the nwl bench's idle rows, the snm and
+       write-margin rows after the NWL level), the offset search took fewer and shorter steps,
+       the leakage, reset and macro decks larger step limits where nothing switches, each with a
+       run showing the figures unchanged, and the macro backgrounds are held by sources in place
+       of .ic (about 37 s a run).
      - ``.ci/run``'s report; ``macro_cpu`` and ``ci_time`` in ``signoff/pending``.
    * - s7
      - Starting the NWL half from the predecode ahead of WL opens the decoupling device before
