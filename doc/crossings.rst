@@ -306,11 +306,14 @@ tree with ``make crossings``.
 MIM-low crossing at codes 1 and 2
 ---------------------------------
 
-Run: 15 ns copies of the ss macro deck of commit b532c3c (extracted array, trapezoidal integration
-at a truncation tolerance of 0.5, 100 ps step limit), with the kit's ``cap_bcs`` and ``res_bcs``
-corners in place of ``cap_wcs`` and ``res_wcs`` and the trim code set in the deck, at 1.08 V and
--20 C. Each copy runs the first read, of word 1 from the worst inner-node state. The access time
-is the clk pin to dout1, and the differential the smaller of columns 0 and 1 at sense enable.
+Run: 15 ns copies of the ss, -20 C macro deck of the CI run of commit 6cc8168 (extracted array,
+trapezoidal integration at a truncation tolerance of 0.5, 400 ps step limit), with the kit's
+``cap_bcs``, ``res_bcs`` and ``hbt_bcs`` corners in place of the ``wcs`` ones and the trim code set
+in the deck, at 1.08 V and -20 C. Each copy runs the first read, of word 1 from the worst
+inner-node state. The access time is the clk pin to dout1, and the differential the smaller of
+columns 0 and 1 at sense enable. The last column is the same copy with the MIM high (the ss
+corner itself), and the last two rows are the same runs on commit b532c3c, before the replica
+repair, at a 100 ps step limit.
 
 .. list-table::
    :header-rows: 1
@@ -320,10 +323,18 @@ is the clk pin to dout1, and the differential the smaller of columns 0 and 1 at 
      - Differential at sense enable (mV)
      - Same code at ss, MIM high (mV)
    * - 1
+     - 3.532
+     - 111.1
+     - 121.3
+   * - 2
+     - 3.677
+     - 123.2
+     - 135.2
+   * - 1, b532c3c
      - 3.569
      - 106.2
      - 117.6
-   * - 2
+   * - 2, b532c3c
      - 3.709
      - 117.8
      - 131.3

@@ -471,6 +471,12 @@ CI took 356.6 CPU minutes against 300.
    - leakage: a 4 ns step limit, figures within 0.05 %; reset: 10 ns through the clock stop,
      dout edges within 1 ps; macro: a 400 ps limit (3.8 %) and no direct operating-point
      iteration (about 6 s a run).
+   - macro, power and reset: the background held by sources in place of ``.ic`` (below), about
+     37 s a run.
+
+   The clean-clone CI run of 6cc8168 took 290.0 CPU minutes and 42.4 minutes on 8 cores (macro
+   188.9 simulator minutes, all 289.6). It is still over the 200 CPU minutes that a 2-core
+   machine allows; the macro transients alone take about 190.
 
 The macro bench's 100 ps step makes sense enable late.
    Copies of the macro deck run for 15 ns at ss, -20 C, code 1 (first read, word 1, extracted

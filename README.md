@@ -43,7 +43,7 @@ the NWL side is driven back up, and the precharge returns once every WL is low.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 4dd1eb9 (`.ci/run` with an empty
+Every figure below comes from the clean-clone CI run of commit 6cc8168 (`.ci/run` with an empty
 HOME, 8 cores, `signoff run -j 8 signoff/sourdine.toml`, verdict SIGNOFF OPEN, and `SIGNOFF PASS
 array: 5 passed` for the drawn array). The array is the extracted drawn array in every macro,
 power, reset and leakage run, and the periphery is schematic; the block benches (nwl, snm,
@@ -51,62 +51,64 @@ write_margin, sa_offset) are schematic with the extracted line loads. The produc
 1. The corners are those of the sign-off configuration: tt is 1.2 V, ss, sf and fs are 1.08 V, ff
 is 1.32 V, each at -20 and 85 C where a row sweeps temperature, and the nwl rows sweep 1.08 and
 1.32 V as well. The macro, power and reset benches run trapezoidal integration at a truncation
-tolerance of 0.5 with a 100 ps step limit (see the trim-code table for its convergence).
+tolerance of 0.5, with step limits of 400 ps (macro), 100 ps (power) and 10 ns (reset, through
+its clock stop); halving each moves its figures by at most 4 ps and 0.6 mV (the convergence
+notes of the Design failures page in `doc/`).
 
 | figure | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
 | read errors, checkerboard and inverse at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | macro, extracted array |
-| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.13 | 3.57 | 1.44 | 2.67 | 2.85 | macro, extracted array |
-| bitline differential at sense enable (mV) | at least 100 | 202.0 | 119.7 | 259.0 | 137.6 | 172.8 | macro, extracted array |
+| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.10 | 3.53 | 1.42 | 2.62 | 2.81 | macro, extracted array |
+| bitline differential at sense enable (mV) | at least 100 | 202.3 | 120.3 | 259.0 | 137.8 | 172.5 | macro, extracted array |
 | storage nodes unset at the first edge | 0 | 0 | 0 | 0 | 0 | 0 | macro; power at tt |
 | standby leakage per bit (nA) | at most 1 | 0.016 | 0.002 | 0.566 | 0.007 | 0.005 | leakage, extracted array |
 | leakage against a 6T cell of equal sizes (%) | at most 30 (stretch) | 16.6 | | | | | leakage, extracted array |
 | read SNM, mean minus 3 sigma of 40 samples (mV) | at least 120 | | 243 | | 222 | 214 | snm |
 | write trip margin, mean minus 3 sigma of 40 samples (mV) | at least 100 | | 478 | | 493 | 529 | write_margin |
-| sense-amplifier offset sigma, 30 samples (mV) | at most 20 | 10.85 | 10.63 | 10.86 | | | sa_offset |
-| sense-amplifier mean offset, 30 samples (mV) | within 5 | 4.17 | 3.97 | 4.27 | | | sa_offset |
+| sense-amplifier offset sigma, 30 samples (mV) | at most 20 | 10.84 | 10.65 | 10.86 | | | sa_offset |
+| sense-amplifier mean offset, 30 samples (mV) | within 5 | 4.16 | 3.95 | 4.27 | | | sa_offset |
 | lowest NWL, least deep (V) | at most -0.2 | -0.254 | -0.265 | -0.242 | -0.251 | -0.255 | nwl |
 | gate-oxide voltage on NWL devices (V) | at most 1.65 | 1.629 | 1.641 | 1.616 | 1.626 | 1.631 | nwl |
 | one cell's read current (uA) | at least 3.5 | 6.68 | 4.09 | 10.19 | 6.48 | 6.96 | nwl |
-| supply power, alternating reads and writes (mW) | at most 0.3 | 0.349 (missed) | | | | | power, extracted array |
+| supply power, alternating reads and writes (mW) | at most 0.3 | 0.350 (missed) | | | | | power, extracted array |
 | read errors of the power bench | 0 | 0 | | | | | power, extracted array |
 | bits changed by a reset during a write | 0 | 0 | 0 | 0 | | | reset, extracted array |
 | dout after a 1 ns reset cuts a read | 0 errors | 0 | 0 | 0 | | | reset, extracted array |
 | read errors after a 1 us clock stop | 0 | 0 | 0 | 0 | | | reset, extracted array |
 
 Each cell gives the worst of the runs at that corner (for the access time and the differential
-the worse of -20 and 85 C: ss is worst at -20 C, with 3.467 ns and 162.0 mV at 85 C). The tt
+the worse of -20 and 85 C: ss is worst at -20 C, with 3.427 ns and 162.7 mV at 85 C). The tt
 column of the macro rows is the worse of -20 and 85 C; the run at 27 C read without error. The
 planted circuit fault (the kick capacitor drawn at the hold capacitor's size) fails the oxide row
 in the same run (1.753 V at ss, 1.32 V, -20 C), and the drawn array signs off with DRC clean, LVS
 matched, extracted leakage 0.566 nA per bit at ff and the planted layout faults caught.
 
 The stretch row of 3.0 ns is missed at ss alone. The power row is missed after five recorded
-attempts (`doc/failures.rst`), and stays in `signoff/pending` with the model, trim, logic and flow
-rows that are not built yet. Outside sign-off, the 30-sample read-current spread at ss, 1.08 V,
--20 C gave a mean minus 3 sigma under 3.5 uA over 28 samples on commit d529d9a
-(`doc/crossings.rst`), and the crossings of `make crossings` were last run on that commit; the
-power and reset benches were not run at the crossings.
+attempts (the Design failures page), and stays in `signoff/pending` with the model, trim, logic
+and flow rows that are not built yet. Outside sign-off, the 30-sample read-current spread at ss,
+1.08 V, -20 C gave a mean minus 3 sigma of 3.357 uA against 3.5 uA on commit a1ec18b (the
+Crossings page); the power and reset benches were not run at the crossings.
 
-The CI run took 52.2 minutes on 8 cores and 356.6 CPU minutes. Simulator minutes by bench, from
-the start and end of each run folder (one ngspice thread a run, up to 11 runs at once):
+The CI run took 42.4 minutes on 8 cores and 290.0 CPU minutes. Simulator minutes by bench, from
+the start and end of each run folder (one ngspice thread a run, up to 8 runs at once), beside the
+CI run of 4dd1eb9 before the block benches were made cheaper:
 
-| bench | runs | minutes |
-|---|---|---|
-| macro | 11 | 204.8 |
-| reset | 3 | 36.3 |
-| nwl | 20 | 20.6 |
-| nwl of the planted kick fault | 20 | 18.8 |
-| write_margin | 240 | 18.2 |
-| snm | 240 | 17.3 |
-| power | 1 | 16.3 |
-| sa_offset | 90 | 13.4 |
-| leakage (array and macro configurations) | 10 | 9.3 |
-| fault application and array faults | 2 | 3.0 |
-| all | 637 | 358.1 |
+| bench | runs | 4dd1eb9 (minutes) | 6cc8168 (minutes) |
+|---|---|---|---|
+| macro | 11 | 204.8 | 188.9 |
+| reset | 3 | 36.3 | 31.0 |
+| power | 1 | 16.3 | 15.7 |
+| sa_offset | 90 | 13.4 | 11.3 |
+| snm | 240 | 17.3 | 9.5 |
+| nwl | 20 | 20.6 | 9.0 |
+| nwl of the planted kick fault | 20 | 18.8 | 8.2 |
+| write_margin | 240 | 18.2 | 7.9 |
+| leakage (array and macro configurations) | 10 | 9.3 | 6.6 |
+| fault application and array faults | 2 | 3.0 | 1.3 |
+| all | 637 | 358.1 | 289.6 |
 
-The eleven macro transients, each 18 to 20 minutes of wall time with up to eleven runs sharing
-the 8 cores, set the wall time; they are over the plan's 6 CPU minutes a run (`macro_cpu` in
+The eleven macro transients, each about 17 minutes of wall time with eight runs sharing the 8
+cores, set the wall time; they are over the plan's 6 CPU minutes a run (`macro_cpu` in
 `signoff/pending`), and the whole run is over the 30-minute and 200-CPU-minute targets
 (`ci_time`).
 
@@ -151,8 +153,8 @@ Each code's first read from the worst inner-node state, in 15 ns copies of the s
 commit 760402a with the trim code changed (extracted array, the macro bench's integration
 settings). The access time is the clk pin to dout1, and the differential is the smaller of
 columns 0 and 1 at sense enable. The last rows are the MIM-low crossing: ss devices with the MIM
-capacitors and resistors at their low corner (bcs), run on commit b532c3c, before the replica
-repair, which made the first read 41 ps sooner and was not run at this crossing.
+capacitors and resistors at their low corner (bcs), in 15 ns copies made the same way from the
+ss, -20 C macro deck of the CI run of 6cc8168.
 
 | code | access at -20 C (ns) | differential at -20 C (mV) | access at 85 C (ns) | differential at 85 C (mV) |
 |---|---|---|---|---|
@@ -160,8 +162,8 @@ repair, which made the first read 41 ps sooner and was not run at this crossing.
 | 1 (production) | 3.53 | 121.3 | 3.43 | 163.9 |
 | 2 | 3.68 | 135.2 | 3.57 | 182.3 |
 | 3 | 3.83 | 148.7 | | |
-| 1, MIM low (b532c3c) | 3.57 | 106.2 | | |
-| 2, MIM low (b532c3c) | 3.71 | 117.8 | | |
+| 1, MIM low | 3.53 | 111.1 | | |
+| 2, MIM low | 3.68 | 123.2 | | |
 
 Codes 1 and 2 carry at least 100 mV at ss, at both temperatures and with the MIM low, and codes 0
 to 3 read their first word within 4.0 ns at -20 C (codes 0 and 3 were not run at 85 C on this
@@ -171,16 +173,16 @@ commit). Code 2 misses the 3.6 ns goal by 0.08 ns at -20 C and meets it at 85 C 
 
 ## Energy a cycle at tt
 
-The power bench gives each block group its own supply. The split below is from the same CI run
-(power bench, tt, 1.2 V, 27 C, extracted array, sixteen cycles of alternating writes and reads at
-100 MHz), beside the CI run of d529d9a before the rework.
+The power bench gives each block group its own supply. The split below is from the CI run of
+6cc8168 (power bench, tt, 1.2 V, 27 C, extracted array, sixteen cycles of alternating writes and
+reads at 100 MHz), beside the CI run of d529d9a before the read-path rework.
 
-| group | d529d9a (pJ a cycle) | 4dd1eb9 (pJ a cycle) |
+| group | d529d9a (pJ a cycle) | 6cc8168 (pJ a cycle) |
 |---|---|---|
 | row drivers | 0.709 | 0.856 |
-| timing | 0.754 | 0.651 |
-| interface registers | 0.610 | 0.607 |
-| precharge | 0.643 | 0.468 |
+| timing | 0.754 | 0.656 |
+| interface registers | 0.610 | 0.611 |
+| precharge | 0.643 | 0.467 |
 | delay line | 0.227 | 0.209 |
 | sense amplifiers | 0.071 | 0.205 |
 | output latches and pin drivers | 0.515 | 0.199 |
@@ -188,12 +190,14 @@ The power bench gives each block group its own supply. The split below is from t
 | clock buffer | 0.097 | 0.099 |
 | write drivers | 0.076 | 0.072 |
 | array | 0.018 | 0.017 |
-| all | 3.823 | 3.489 |
+| all | 3.823 | 3.499 |
 
 The set-reset output latch and the isolated amplifier took 0.25 pJ off the latches and
 amplifiers together, and the precharge lost 0.18 pJ with WL ending sooner and the amplifier
 nodes cut off the bitlines outside a read. The row drivers rose with the faster NWL start and the
-larger kick and hold capacitors that hold the oxide and read-current rows.
+larger kick and hold capacitors that hold the oxide and read-current rows. The replica repair of
+760402a added about 0.005 pJ to the timing block and 0.004 pJ to the registers (against the CI
+run of 4dd1eb9: 0.651 and 0.607, all 3.489).
 
 ## Array layout
 
