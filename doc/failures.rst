@@ -115,6 +115,16 @@ A smaller hold capacitor cost read current.
    current (4.090 uA at ss, 1.08 V, -20 C) on the nwl bench. The power bench at tt gave the row
    drivers 0.8555 pJ a cycle against 0.8955, and the decoder 0.1082 against 0.1214.
 
+NWL leads WL by under 0.1 ns at ff.
+   The row's NWL must reach 0.61 V, where the decoupling device of a stored 1 opens, at least
+   0.1 ns after WL passes 0.4 V, where the access device starts to conduct. In the first read of
+   36 ns copies of the macro decks of the tree of 760402a (extracted array, whose rows carry no
+   wire resistance, so every cell sees the driver's WL) the lead is 209 and 208 ps at ss, -20 and
+   85 C, but 94 ps at ff, -20 C and 99 ps at ff, 85 C: the set gate's WL input trips at a lower
+   fraction of the WL swing with fast devices. Not repaired: a later pull-down start at ff moves
+   ss with it, where code 2 already misses the 3.6 ns goal; the macro rows pass at ff with this
+   lead (no read error, at least 259 mV at sense enable in the CI run of 6cc8168).
+
 Column
 ------
 
