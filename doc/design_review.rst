@@ -529,8 +529,9 @@ worst inner-node state, extracted array, at the benches' integration settings.
      - The start stays on the row's own WL, with a faster pull-down and kick release.
      - ``nwl_read_current`` from the worst inner-node state; the macro timeline at ss (WL
        rises 1.30 ns and NWL falls 1.50 ns after the clk pin, 15 ns copy at ss, -20 C). NWL
-       reaches 0.61 V 208 to 209 ps after WL passes 0.4 V at ss but only 94 and 99 ps at ff,
-       -20 and 85 C, against 0.1 ns (pending row ``nwl_lead``).
+       reached 0.61 V only 94 and 99 ps after WL passed 0.4 V at ff, -20 and 85 C; with a
+       2.2 um pull-down enable it is 106 and 111 ps at ff and 237 to 239 ps at ss (first read,
+       15 ns copies of the macro decks, extracted array).
    * - s8
      - A set-reset output latch with no enable, reset for 1 ns just after sae at ss: sae fell
        1.67 ns after rst_n, so the tail still held q or qb low when rst_n rose, and dout took the

@@ -116,8 +116,9 @@ cores, set the wall time; they are over the plan's 6 CPU minutes a run (`macro_c
 
 The read of word 1 at ss, 1.08 V, -20 C, code 1, from the worst inner-node state, on the
 extracted array, with times from the clk pin. These times come from a 15 ns copy of the ss macro
-deck of commit 760402a with more probes, at the macro bench's integration settings (trapezoidal, a
-truncation tolerance of 0.5, a 400 ps step limit).
+deck of the CI run of commit 6cc8168 with more probes and the row driver's 2.2 um pull-down
+enable of the next commit, at the macro bench's integration settings (trapezoidal, a truncation
+tolerance of 0.5, a 400 ps step limit).
 
 | event | time (ns) |
 |---|---|
@@ -131,45 +132,46 @@ truncation tolerance of 0.5, a 400 ps step limit).
 | boost | 1.13 |
 | isolation opens (develop_n falls) | 1.16 |
 | WL rises | 1.24 |
-| NWL falls | 1.44 |
-| sense enable (differential 121.3 mV on column 0) | 3.25 |
+| NWL falls | 1.47 |
+| sense enable (differential 117.6 mV on column 0) | 3.24 |
 | wl_en falls | 3.50 |
 | dout1 settles | 3.53 |
-| row select falls | 3.77 |
-| WL falls | 4.17 |
+| row select falls | 3.76 |
+| WL falls | 4.16 |
 | NWL back up | 4.33 |
-| precharge on | 4.64 |
-| sense enable falls | 4.88 |
-| amplifier restore (restore_n falls) | 5.18 |
+| precharge on | 4.63 |
+| sense enable falls | 4.87 |
+| amplifier restore (restore_n falls) | 5.17 |
 
-The read bitline falls to 0.856 V from 1.08 V before WL ends. At ff, 1.32 V, -20 C (a 27 ns
-copy of the ff deck of commit b532c3c, before the replica repair, 100 ps step limit) sense enable
-comes at 1.28 ns with 260 mV, dout1 at 1.38 ns, WL falls at 1.67 ns and the precharge returns at
-1.82 ns.
+The read bitline falls to 0.860 V from 1.08 V before WL ends. NWL reaches 0.61 V 239 ps after WL
+passes 0.4 V here, and 106 ps (-20 C) and 111 ps (85 C) at ff in the same kind of copy. At ff,
+1.32 V, -20 C (a 27 ns copy of the ff deck of commit b532c3c, before the replica repair, 100 ps
+step limit) sense enable comes at 1.28 ns with 260 mV, dout1 at 1.38 ns, WL falls at 1.67 ns
+and the precharge returns at 1.82 ns.
 
 ## Trim codes at ss
 
-Each code's first read from the worst inner-node state, in 15 ns copies of the ss macro deck of
-commit 760402a with the trim code changed (extracted array, the macro bench's integration
-settings). The access time is the clk pin to dout1, and the differential is the smaller of
-columns 0 and 1 at sense enable. The last rows are the MIM-low crossing: ss devices with the MIM
-capacitors and resistors at their low corner (bcs), in 15 ns copies made the same way from the
-ss, -20 C macro deck of the CI run of 6cc8168.
+Each code's first read from the worst inner-node state, in 15 ns copies of the ss macro decks of
+the CI run of commit 6cc8168 with the trim code changed and the row driver's 2.2 um pull-down
+enable of the next commit (extracted array, the macro bench's integration settings). The access
+time is the clk pin to dout1, and the differential is the smaller of columns 0 and 1 at sense
+enable. The last rows are the MIM-low crossing: ss devices with the MIM capacitors and resistors
+at their low corner (bcs).
 
 | code | access at -20 C (ns) | differential at -20 C (mV) | access at 85 C (ns) | differential at 85 C (mV) |
 |---|---|---|---|---|
-| 0 | 3.39 | 108.1 | | |
-| 1 (production) | 3.53 | 121.3 | 3.43 | 163.9 |
-| 2 | 3.68 | 135.2 | 3.57 | 182.3 |
-| 3 | 3.83 | 148.7 | | |
-| 1, MIM low | 3.53 | 111.1 | | |
-| 2, MIM low | 3.68 | 123.2 | | |
+| 0 | 3.39 | 104.2 | | |
+| 1 (production) | 3.53 | 117.6 | 3.42 | 159.2 |
+| 2 | 3.67 | 131.5 | 3.56 | 177.5 |
+| 3 | 3.82 | 144.7 | | |
+| 1, MIM low | 3.54 | 109.1 | | |
+| 2, MIM low | 3.68 | 121.2 | | |
 
 Codes 1 and 2 carry at least 100 mV at ss, at both temperatures and with the MIM low, and codes 0
-to 3 read their first word within 4.0 ns at -20 C (codes 0 and 3 were not run at 85 C on this
-commit). Code 2 misses the 3.6 ns goal by 0.08 ns at -20 C and meets it at 85 C (the
-`access_sequence` row of `signoff/pending`). Only code 1 runs the whole macro pattern. Halving the
-400 ps step limit moves the first read at code 1 by at most 4 ps and 0.6 mV at every corner.
+to 3 read their first word within 4.0 ns at -20 C (codes 0 and 3 were not run at 85 C). Code 2
+misses the 3.6 ns goal by 0.07 ns at -20 C and meets it at 85 C (the `access_sequence` row of
+`signoff/pending`). Only code 1 runs the whole macro pattern. Halving the 400 ps step limit moves
+the first read at code 1 by at most 4 ps and 0.6 mV at every corner (on the tree of 4dd1eb9).
 
 ## Energy a cycle at tt
 
