@@ -303,9 +303,9 @@ Code 2 misses the 3.6 ns goal at ss, -20 C.
    which leaves no margin; the goal needs the read path itself faster by about 0.08 ns, from the
    clk pin to WL (0.90 ns to wl_en, of which the replica of the address path and the ready gate
    take about 0.2 ns and the enable gate and its driver 0.18 ns) or in the development. Neither is
-   built: a shorter replica would eat the 27 ps by which it now trails a falling rd at ff, 85 C. With the 2.2 um pull-down
-   enable that holds the NWL lead at ff, code 2 reads in 3.673 ns (131.5 mV) at -20 C and 3.564 ns
-   (177.5 mV) at 85 C.
+   built: a shorter replica would eat the 27 ps by which it now trails a falling rd at ff, 85 C.
+   With the 2.2 um pull-down enable that holds the NWL lead at ff, code 2 reads in 3.673 ns (131.5
+   mV) at -20 C and 3.564 ns (177.5 mV) at 85 C.
 
 Sense-enable delay line
 -----------------------
