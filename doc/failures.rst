@@ -491,8 +491,9 @@ CI took 356.6 CPU minutes against 300.
      37 s a run.
 
    The clean-clone CI run of 6cc8168 took 290.0 CPU minutes and 42.4 minutes on 8 cores (macro
-   188.9 simulator minutes, all 289.6). It is still over the 200 CPU minutes that a 2-core
-   machine allows; the macro transients alone take about 190.
+   188.9 simulator minutes, all 289.6), and that of 9b4ffb7 279.8 CPU minutes and 41.2 minutes
+   (macro 183.2, all 279.7). It is still over the 200 CPU minutes that a 2-core machine allows;
+   the macro transients alone take over 180.
 
 The macro bench's 100 ps step makes sense enable late.
    Copies of the macro deck run for 15 ns at ss, -20 C, code 1 (first read, word 1, extracted

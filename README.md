@@ -43,7 +43,7 @@ the NWL side is driven back up, and the precharge returns once every WL is low.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 6cc8168 (`.ci/run` with an empty
+Every figure below comes from the clean-clone CI run of commit 9b4ffb7 (`.ci/run` with an empty
 HOME, 8 cores, `signoff run -j 8 signoff/sourdine.toml`, verdict SIGNOFF OPEN, and `SIGNOFF PASS
 array: 5 passed` for the drawn array). The array is the extracted drawn array in every macro,
 power, reset and leakage run, and the periphery is schematic; the block benches (nwl, snm,
@@ -58,8 +58,8 @@ notes of the Design failures page in `doc/`).
 | figure | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
 | read errors, checkerboard and inverse at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | macro, extracted array |
-| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.10 | 3.53 | 1.42 | 2.62 | 2.81 | macro, extracted array |
-| bitline differential at sense enable (mV) | at least 100 | 202.3 | 120.3 | 259.0 | 137.8 | 172.5 | macro, extracted array |
+| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.10 | 3.525 | 1.42 | 2.62 | 2.81 | macro, extracted array |
+| bitline differential at sense enable (mV) | at least 100 | 197.5 | 116.1 | 253.2 | 134.6 | 168.0 | macro, extracted array |
 | storage nodes unset at the first edge | 0 | 0 | 0 | 0 | 0 | 0 | macro; power at tt |
 | standby leakage per bit (nA) | at most 1 | 0.016 | 0.002 | 0.566 | 0.007 | 0.005 | leakage, extracted array |
 | leakage against a 6T cell of equal sizes (%) | at most 30 (stretch) | 16.6 | | | | | leakage, extracted array |
@@ -67,20 +67,20 @@ notes of the Design failures page in `doc/`).
 | write trip margin, mean minus 3 sigma of 40 samples (mV) | at least 100 | | 478 | | 493 | 529 | write_margin |
 | sense-amplifier offset sigma, 30 samples (mV) | at most 20 | 10.84 | 10.65 | 10.86 | | | sa_offset |
 | sense-amplifier mean offset, 30 samples (mV) | within 5 | 4.16 | 3.95 | 4.27 | | | sa_offset |
-| lowest NWL, least deep (V) | at most -0.2 | -0.254 | -0.265 | -0.242 | -0.251 | -0.255 | nwl |
-| gate-oxide voltage on NWL devices (V) | at most 1.65 | 1.629 | 1.641 | 1.616 | 1.626 | 1.631 | nwl |
-| one cell's read current (uA) | at least 3.5 | 6.68 | 4.09 | 10.19 | 6.48 | 6.96 | nwl |
-| supply power, alternating reads and writes (mW) | at most 0.3 | 0.350 (missed) | | | | | power, extracted array |
+| lowest NWL, least deep (V) | at most -0.2 | -0.254 | -0.265 | -0.242 | -0.251 | -0.256 | nwl |
+| gate-oxide voltage on NWL devices (V) | at most 1.65 | 1.629 | 1.642 | 1.616 | 1.626 | 1.632 | nwl |
+| one cell's read current (uA) | at least 3.5 | 6.69 | 4.11 | 10.18 | 6.48 | 6.97 | nwl |
+| supply power, alternating reads and writes (mW) | at most 0.3 | 0.349 (missed) | | | | | power, extracted array |
 | read errors of the power bench | 0 | 0 | | | | | power, extracted array |
 | bits changed by a reset during a write | 0 | 0 | 0 | 0 | | | reset, extracted array |
 | dout after a 1 ns reset cuts a read | 0 errors | 0 | 0 | 0 | | | reset, extracted array |
 | read errors after a 1 us clock stop | 0 | 0 | 0 | 0 | | | reset, extracted array |
 
 Each cell gives the worst of the runs at that corner (for the access time and the differential
-the worse of -20 and 85 C: ss is worst at -20 C, with 3.427 ns and 162.7 mV at 85 C). The tt
+the worse of -20 and 85 C: ss is worst at -20 C, with 3.423 ns and 158.0 mV at 85 C). The tt
 column of the macro rows is the worse of -20 and 85 C; the run at 27 C read without error. The
 planted circuit fault (the kick capacitor drawn at the hold capacitor's size) fails the oxide row
-in the same run (1.753 V at ss, 1.32 V, -20 C), and the drawn array signs off with DRC clean, LVS
+in the same run (1.755 V at ss, 1.32 V, -20 C), and the drawn array signs off with DRC clean, LVS
 matched, extracted leakage 0.566 nA per bit at ff and the planted layout faults caught.
 
 The stretch row of 3.0 ns is missed at ss alone. The power row is missed after five recorded
@@ -89,23 +89,23 @@ and flow rows that are not built yet. Outside sign-off, the 30-sample read-curre
 1.08 V, -20 C gave a mean minus 3 sigma of 3.357 uA against 3.5 uA on commit a1ec18b (the
 Crossings page); the power and reset benches were not run at the crossings.
 
-The CI run took 42.4 minutes on 8 cores and 290.0 CPU minutes. Simulator minutes by bench, from
+The CI run took 41.2 minutes on 8 cores and 279.8 CPU minutes. Simulator minutes by bench, from
 the start and end of each run folder (one ngspice thread a run, up to 8 runs at once), beside the
 CI run of 4dd1eb9 before the block benches were made cheaper:
 
-| bench | runs | 4dd1eb9 (minutes) | 6cc8168 (minutes) |
+| bench | runs | 4dd1eb9 (minutes) | 9b4ffb7 (minutes) |
 |---|---|---|---|
-| macro | 11 | 204.8 | 188.9 |
-| reset | 3 | 36.3 | 31.0 |
-| power | 1 | 16.3 | 15.7 |
-| sa_offset | 90 | 13.4 | 11.3 |
-| snm | 240 | 17.3 | 9.5 |
-| nwl | 20 | 20.6 | 9.0 |
-| nwl of the planted kick fault | 20 | 18.8 | 8.2 |
-| write_margin | 240 | 18.2 | 7.9 |
-| leakage (array and macro configurations) | 10 | 9.3 | 6.6 |
-| fault application and array faults | 2 | 3.0 | 1.3 |
-| all | 637 | 358.1 | 289.6 |
+| macro | 11 | 204.8 | 183.2 |
+| reset | 3 | 36.3 | 30.3 |
+| power | 1 | 16.3 | 15.4 |
+| sa_offset | 90 | 13.4 | 11.0 |
+| nwl of the planted kick fault | 20 | 18.8 | 8.8 |
+| nwl | 20 | 20.6 | 8.3 |
+| snm | 240 | 17.3 | 7.9 |
+| write_margin | 240 | 18.2 | 7.5 |
+| leakage (array and macro configurations) | 10 | 9.3 | 5.9 |
+| fault application and array faults | 2 | 3.0 | 1.4 |
+| all | 637 | 358.1 | 279.7 |
 
 The eleven macro transients, each about 17 minutes of wall time with eight runs sharing the 8
 cores, set the wall time; they are over the plan's 6 CPU minutes a run (`macro_cpu` in
@@ -176,30 +176,30 @@ the first read at code 1 by at most 4 ps and 0.6 mV at every corner (on the tree
 ## Energy a cycle at tt
 
 The power bench gives each block group its own supply. The split below is from the CI run of
-6cc8168 (power bench, tt, 1.2 V, 27 C, extracted array, sixteen cycles of alternating writes and
+9b4ffb7 (power bench, tt, 1.2 V, 27 C, extracted array, sixteen cycles of alternating writes and
 reads at 100 MHz), beside the CI run of d529d9a before the read-path rework.
 
-| group | d529d9a (pJ a cycle) | 6cc8168 (pJ a cycle) |
+| group | d529d9a (pJ a cycle) | 9b4ffb7 (pJ a cycle) |
 |---|---|---|
-| row drivers | 0.709 | 0.856 |
+| row drivers | 0.709 | 0.849 |
 | timing | 0.754 | 0.656 |
 | interface registers | 0.610 | 0.611 |
-| precharge | 0.643 | 0.467 |
-| delay line | 0.227 | 0.209 |
-| sense amplifiers | 0.071 | 0.205 |
+| precharge | 0.643 | 0.466 |
+| delay line | 0.227 | 0.210 |
+| sense amplifiers | 0.071 | 0.206 |
 | output latches and pin drivers | 0.515 | 0.199 |
 | decoder | 0.103 | 0.108 |
 | clock buffer | 0.097 | 0.099 |
 | write drivers | 0.076 | 0.072 |
 | array | 0.018 | 0.017 |
-| all | 3.823 | 3.499 |
+| all | 3.823 | 3.490 |
 
 The set-reset output latch and the isolated amplifier took 0.25 pJ off the latches and
 amplifiers together, and the precharge lost 0.18 pJ with WL ending sooner and the amplifier
 nodes cut off the bitlines outside a read. The row drivers rose with the faster NWL start and the
-larger kick and hold capacitors that hold the oxide and read-current rows. The replica repair of
-760402a added about 0.005 pJ to the timing block and 0.004 pJ to the registers (against the CI
-run of 4dd1eb9: 0.651 and 0.607, all 3.489).
+larger kick and hold capacitors that hold the oxide and read-current rows. Against the CI run of
+4dd1eb9 (3.489 pJ), the replica repair added about 0.005 pJ to the timing block and 0.004 pJ to
+the registers, and the narrower pull-down enable took 0.007 pJ off the row drivers.
 
 ## Array layout
 
