@@ -519,7 +519,7 @@ worst inner-node state, extracted array, at the benches' integration settings.
        write-margin rows after the NWL level), the offset search took fewer and shorter steps,
        the leakage, reset and macro decks larger step limits where nothing switches, each with a
        run showing the figures unchanged, and the macro backgrounds are held by sources in place
-       of .ic (about 37 s a run).
+       of .ic (about 37 s a run). The CI run of 9b4ffb7 took 279.8 CPU minutes and 41.2 minutes.
      - ``.ci/run``'s report; ``macro_cpu`` and ``ci_time`` in ``signoff/pending``.
    * - s7
      - Starting the NWL half from the predecode ahead of WL opens the decoupling device before
