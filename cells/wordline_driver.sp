@@ -47,7 +47,7 @@ xnrelease2 release_n nwl_low release_mid vss sg13_lv_nmos w=1.2u l=0.13u
 
 * nwl pull-down enable, set and not released
 * between nwl low and the release the enable is held high only by its own charge
-xppd pull_down set_n vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 ; sets the lead: nwl reaches 0.61 V 106 ps after wl passes 0.4 V at ff, -20 C
+xppd pull_down set_n vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 ; sets the wl-to-nwl gap: nwl reaches 0.61 V 106 ps after wl passes 0.4 V at ff, -20 C
 xnpd1 pull_down sel_n vss vss sg13_lv_nmos w=1.5u l=0.13u ; pulls the enable low one stage after sel falls
 xnpd2 pull_down_low boost_row vss vss sg13_lv_nmos w=4u l=0.13u ; release edge
 xnpd3 pull_down nwl_low pull_down_low vss sg13_lv_nmos w=4u l=0.13u

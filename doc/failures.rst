@@ -115,14 +115,14 @@ A smaller hold capacitor cost read current.
    current (4.090 uA at ss, 1.08 V, -20 C) on the nwl bench. The power bench at tt gave the row
    drivers 0.8555 pJ a cycle against 0.8955, and the decoder 0.1082 against 0.1214.
 
-NWL led WL by under 0.1 ns at ff.
+WL came under 0.1 ns ahead of NWL at ff.
    The row's NWL must reach 0.61 V, where the decoupling device of a stored 1 opens, at least
    0.1 ns after WL passes 0.4 V, where the access device starts to conduct. In the first read of
    36 ns copies of the macro decks of the tree of 760402a (extracted array, whose rows carry no
-   wire resistance, so every cell sees the driver's WL) the lead was 209 and 208 ps at ss, -20 and
+   wire resistance, so every cell sees the driver's WL) the gap was 209 and 208 ps at ss, -20 and
    85 C, but 94 ps at ff, -20 C and 99 ps at ff, 85 C: every stage of the NWL start is a gate delay
    and shrinks with fast devices. The pull-down enable pmos is 2.2 um in place of 3.5 um: in 15 ns
-   copies of the macro decks of the CI run of 6cc8168 with that change the lead is 106 and 111 ps
+   copies of the macro decks of the CI run of 6cc8168 with that change the gap is 106 and 111 ps
    at ff, -20 and 85 C and 239 and 237 ps at ss, and the first read at ss, -20 C, code 1 senses
    117.6 mV in place of 121.3 mV (109.1 mV with the MIM low) and reads in 3.525 ns. On the nwl
    bench the oxide rose by 0.4 mV (1.6418 V at ss, 1.32 V, -20 C) and the read current at ss,
@@ -304,7 +304,7 @@ Code 2 misses the 3.6 ns goal at ss, -20 C.
    clk pin to WL (0.90 ns to wl_en, of which the replica of the address path and the ready gate
    take about 0.2 ns and the enable gate and its driver 0.18 ns) or in the development. Neither is
    built: a shorter replica would eat the 27 ps by which it now trails a falling rd at ff, 85 C.
-   With the 2.2 um pull-down enable that holds the NWL lead at ff, code 2 reads in 3.673 ns (131.5
+   With the 2.2 um pull-down enable that keeps NWL 0.1 ns behind WL at ff, code 2 reads in 3.673 ns (131.5
    mV) at -20 C and 3.564 ns (177.5 mV) at 85 C.
 
 Sense-enable delay line
