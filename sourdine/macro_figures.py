@@ -179,6 +179,40 @@ def group_energies(table, pattern, vdd):
     return energies
 
 
+def energies_by_kind(table, pattern, vdd):
+    """Mean energy (J) of a read and of a write cycle from each block group's supply, as
+    {kind: {group: energy}}. A cycle runs from its clock edge to the next one (one period for
+    the last), so a clock stop must not follow a counted cycle."""
+    time = table["time"]
+    edges = clock_edges(table, pattern, vdd)
+    if len(pattern.cycles) < 2:
+        raise WaveformError("cycles need two clock edges to measure the period")
+    if pattern.pauses:
+        raise WaveformError("a clock stop would count its idle time to one cycle")
+    period = edges[1] - edges[0]
+    groups = {match.group(1): name for name in table if (match := GROUP_SUPPLY.match(name))}
+    if not groups:
+        raise WaveformError("no block-group supply in the waveforms")
+    sums = {}
+    counts = {}
+    for index, (kind, _) in enumerate(pattern.cycles):
+        if kind not in ("read", "write"):
+            continue
+        start = edges[index]
+        stop = edges[index + 1] if index + 1 < len(pattern.cycles) else start + period
+        if stop > time[-1]:
+            raise WaveformError("the waveforms end before the last cycle")
+        window = (time >= start) & (time <= stop)
+        counts[kind] = counts.get(kind, 0) + 1
+        energies = sums.setdefault(kind, {})
+        for group, name in groups.items():
+            # a source delivering current has a negative branch current
+            charge = np.trapezoid(-table[name][window], time[window])
+            energies[group] = energies.get(group, 0.0) + vdd * charge
+    return {kind: {group: energy / counts[kind] for group, energy in energies.items()}
+            for kind, energies in sums.items()}
+
+
 def average_power(table, pattern, vdd, energies=None):
     """Mean power (W) of the macro, the sum of its group supplies (their energies a cycle, J, if
     already known), from the first clock edge over the cycles."""

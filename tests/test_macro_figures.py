@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from sourdine.macro_figures import (Pattern, average_power, group_energies, load_pattern, main, read_figures,
-                                    unset_nodes)
+from sourdine.macro_figures import (Pattern, average_power, energies_by_kind, group_energies, load_pattern, main,
+                                    read_figures, unset_nodes)
 from sourdine.waveform import WaveformError, crossings, read_raw, read_table
 
 VDD = 1.2
@@ -366,3 +366,46 @@ def test_read_cut_after_the_stop_fails(tmp_path, capsys):
     rows = ABORT_ROWS.replace("pause,3,,0", "pause,1,,0")
     with pytest.raises(WaveformError, match="after the clock stop"):
         reset_figures(tmp_path, capsys, table, rows.replace("abort,1,0,", "read,1,0,").replace("read,2,0,", "abort,2,0,"))
+
+
+def kind_pulses(time, kinds, amplitudes, period=10e-9):
+    """A 1 ns current pulse in every cycle, sized by the cycle's kind."""
+    current = np.zeros_like(time)
+    for cycle, kind in enumerate(kinds):
+        start = 6e-9 + cycle * period
+        current += ramp(time, start, 0, amplitudes[kind], width=1e-12) - ramp(time, start + 1e-9, 0, amplitudes[kind], width=1e-12)
+    return current
+
+
+@pytest.mark.parametrize("kinds", [["write", "read", "write", "read"], ["read", "write", "read", "write"]])
+def test_energies_by_kind_split_reads_from_writes(kinds):
+    table, pattern = synthetic([0] * len(kinds))
+    pattern.cycles = [(kind, 0) for kind in kinds]
+    time = table["time"]
+    table["i(vsupply_write)"] = -kind_pulses(time, kinds, {"read": 50e-6, "write": 300e-6})
+    table["i(vsupply_array)"] = np.full_like(time, -10e-6)
+    energies = energies_by_kind(table, pattern, VDD)
+    assert energies["write"]["write"] == pytest.approx(300e-6 * VDD * 1e-9, rel=1e-2, abs=0)
+    assert energies["read"]["write"] == pytest.approx(50e-6 * VDD * 1e-9, rel=1e-2, abs=0)
+    assert energies["read"]["array"] == pytest.approx(10e-6 * VDD * 10e-9, rel=1e-2, abs=0)
+    assert energies["write"]["array"] == pytest.approx(energies["read"]["array"], rel=1e-2, abs=0)
+
+
+def test_energies_by_kind_skip_idle_cycles():
+    kinds = ["read", "idle", "write"]
+    table, pattern = synthetic([0] * len(kinds))
+    pattern.cycles = [(kind, 0) for kind in kinds]
+    table["i(vsupply_rows)"] = -kind_pulses(table["time"], kinds, {"read": 100e-6, "idle": 900e-6, "write": 200e-6})
+    energies = energies_by_kind(table, pattern, VDD)
+    assert sorted(energies) == ["read", "write"]
+    assert energies["read"]["rows"] == pytest.approx(100e-6 * VDD * 1e-9, rel=1e-2, abs=0)
+
+
+def test_energies_by_kind_refuse_missing_supply_and_clock_stop():
+    table, pattern = synthetic([0, 0])
+    with pytest.raises(WaveformError, match="supply"):
+        energies_by_kind(table, pattern, VDD)
+    table, pattern = paused_clock(pause_before=2)
+    table["i(vsupply_array)"] = np.full_like(table["time"], -10e-6)
+    with pytest.raises(WaveformError, match="clock stop"):
+        energies_by_kind(table, pattern, VDD)
