@@ -10,7 +10,7 @@ GENERATED = cells/sourdine_ctrl.sp cells/sourdine_ram.sp cells/array.sp benches/
 	benches/reset_pattern.csv
 
 .PHONY: all setup netlists layout layout-rules wire-caps pictures check-generated pytest signoff \
-	signoff-array test macro crossings clean
+	signoff-array test macro crossings leakage-temperature datasheet-plots clean
 
 GDS = build/gds/array.gds
 
@@ -78,6 +78,20 @@ crossings: setup
 		nwl snm write_margin sa_offset leakage --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j $(JOBS) --out build/crossings/macro benches/crossings.toml macro \
 		--corner ff_hot_low,ff_cap_high,ss_cap_low
+
+# leakage of the extracted array at three temperatures, for the datasheet
+leakage-temperature: setup $(GDS)
+	$(SIGNOFF) sim -j $(JOBS) --out build/leakage_temperature $(CONFIG) leakage --corner tt,ff,ss \
+		--at temp=-20,27,85
+
+# the datasheet's plots, from a whole signoff run (RUN) and the leakage sweep
+RUN ?= build/signoff/sourdine
+datasheet-plots:
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements-doc.txt
+	$(PYTHON) -m sourdine.plots temperature --corners $(RUN) --leakage build/leakage_temperature \
+		--out doc/temperature.png
+	$(PYTHON) -m sourdine.plots read --run $(RUN)/spec/macro/ss_temp_-20 --vdd 1.08 --out doc/read_ss.png
+	$(PYTHON) -m sourdine.plots butterfly --snm $(RUN)/spec/snm --out doc/butterfly.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,339 @@
+sourdine-ram datasheet
+======================
+
+sourdine-ram is a 16-word by 16-bit synchronous SRAM hard macro for IHP SG13G2 with sg13_lv
+devices, for a supply of 1.08 to 1.32 V and a temperature of -20 to 85 C. One access is made on
+each rising clock edge while ce is high. The array keeps its data with the clock stopped and the
+bitlines precharged, which is how an accelerator's context is held through sleep. The bit cell is
+the decoupled 10T cell with a bootstrapped negative gate line (NWL) on its decoupling devices.
+
+Every figure below is labelled with its source:
+
+* *extracted*: a transistor simulation with the drawn bit-cell array extracted (capacitance only)
+  and the periphery as schematic;
+* *schematic*: a transistor simulation of the schematic with the extracted line loads;
+* *model*: the Python model of the read path (``sourdine/model.py``), fitted to block simulations
+  at the same corner;
+* *STA*: static timing of the interface logic on the kit's Liberty after the stock OpenROAD flow.
+
+Unless a figure names another run, it comes from the clean-clone CI run of commit 9b4ffb7
+(``signoff run signoff/sourdine.toml``) at production trim code 1.
+
+Function
+--------
+
+On a rising edge of clk with ce high, the interface registers capture we, addr and din. With we
+low the word at addr is read, and dout takes its value one access time after the edge and holds it
+until the next read. With we high din is written to the word at addr, and dout keeps its value.
+With ce low the edge starts no access, and dout and the array are left as they are. The access is
+self-timed from the rising edge, so the low phase of the clock sets no internal timing, and a clock
+stopped at either level leaves every wordline off.
+
+rst_n low is asynchronous. It clears the interface registers, forces dout to 0 at once, and ends
+an access in flight. A write cut by reset can leave the word being written in any state, and no
+other word changes. dout stays 0 until the next read.
+
+trim[2:0] selects the tap of the sense-enable delay line. It is static in use, is set once at
+test, and code 0 is the shortest delay. Every code reads correctly at every corner (Trim, below);
+the code only moves the access time and the read margin.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - one self-timed access on each rising edge with ce high
+   * - rst_n
+     - in
+     - asynchronous reset of the interface registers and of dout, active low
+   * - ce
+     - in
+     - chip enable, sampled on the rising edge
+   * - we
+     - in
+     - write enable, sampled on the rising edge (1 write, 0 read)
+   * - addr[3:0]
+     - in
+     - word address, sampled on the rising edge
+   * - din[15:0]
+     - in
+     - write data, sampled on the rising edge
+   * - trim[2:0]
+     - in
+     - static sense-enable delay code, 0 is the shortest delay
+   * - dout[15:0]
+     - out
+     - read data, valid one access time after the edge of a read and held until the next read
+   * - vdd, vss
+     - supply
+     - one supply for the array, the periphery and the logic
+
+Each input is a kit standard-cell input. Each dout drives a kit buffer input and 10 fF of wire in
+every bench.
+
+Timing diagram
+--------------
+
+A read of word A, a write of D to word B, and an idle cycle. Inputs must be stable from the setup
+time before each rising edge of clk to the hold time after it. dout changes only after the edge of
+a read, one access time later.
+
+::
+
+                 read A                 write B                idle
+               __________             __________             __________
+   clk   _____|          |___________|          |___________|          |______
+         _____ ______________________ ______________________ _________________
+   ce    _____X 1                    X 1                    X 0
+         _____ ______________________ ______________________ _________________
+   we    _____X 0                    X 1                    X don't care
+         _____ ______________________ ______________________ _________________
+   addr  _____X A                    X B                    X don't care
+         ____________________________ ______________________ _________________
+   din   don't care                  X D                    X don't care
+         ________________ ____________________________________________________
+   dout  previous read   X Q(A), held through the write and the idle cycle
+              |<- tacc ->|
+              |<-->|<-->|
+           tsu  th  (inputs about the edge)
+
+Inside a read, the access latch and a replica of the address path raise the wordline enable, the
+selected row's WL rises, its NWL is pulled to ground and kicked below it, the sense amplifiers see
+the bitlines through their isolation devices, and sense enable fires at the trim code's tap. The
+amplifiers then set the output latches, which drive dout, and the row and the precharge are
+restored before the next edge. A write drives the bitlines from the write drivers while WL is up,
+with the same NWL kick, for a time set by its own delay.
+
+Electrical characteristics
+--------------------------
+
+Operating conditions: vdd 1.08 to 1.32 V, temperature -20 to 85 C, clock 100 MHz. The corners
+are tt (1.2 V), ss, sf and fs (1.08 V), and ff (1.32 V); ss has the resistors and MIM capacitors at
+their high corner and ff at their low one. Where two temperatures are given they are -20 and 85 C.
+
+Read access and margins
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+     - Source
+   * - Access time, clk to dout, -20 / 85 C (ns)
+     - 2.076 / 2.098
+     - 3.525 / 3.423
+     - 1.355 / 1.418
+     - 2.619 / 2.558
+     - 2.812 / 2.729
+     - at most 4.0
+     - extracted, macro bench
+   * - Bitline differential at sense enable, -20 / 85 C (mV)
+     - 197.5 / 213.5
+     - 116.1 / 158.0
+     - 260.0 / 253.2
+     - 134.6 / 166.9
+     - 168.0 / 194.3
+     - at least 100
+     - extracted, macro bench
+   * - Read errors, checkerboard and inverse at 100 MHz, -20 / 85 C
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0
+     - extracted, macro bench
+   * - Read SNM, mean minus 3 sigma of 40 samples, -20 / 85 C (mV)
+     -
+     - 260.0 / 243.1
+     -
+     - 244.7 / 222.3
+     - 266.9 / 213.8
+     - at least 120
+     - schematic, snm bench
+   * - Write trip margin, mean minus 3 sigma of 40 samples, -20 / 85 C (mV)
+     -
+     - 478.0 / 534.5
+     -
+     - 493.2 / 545.8
+     - 534.8 / 528.8
+     - at least 100
+     - schematic, write_margin bench
+   * - Sense-amplifier offset sigma, 30 samples (mV)
+     - 10.84
+     - 10.65
+     - 10.86
+     -
+     -
+     - at most 20
+     - schematic, sa_offset bench
+   * - Sense-amplifier mean offset, 30 samples (mV)
+     - 4.16
+     - 3.95
+     - 4.27
+     -
+     -
+     - within 5
+     - schematic, sa_offset bench
+
+The minimum cycle is 10 ns (100 MHz), the rate at which every bench runs. Shorter cycles were not
+simulated. At ss, 1.08 V, -20 C the precharge returns 4.63 ns after the clock edge and the
+amplifiers are restored at 5.17 ns (the access timeline in the README).
+
+The macro bench also runs at tt, 27 C, where it read without error. The access time is taken to
+the last dout bit to settle, over every read of the pattern, and the differential is the smallest
+over every column of every read, signed by the stored bit.
+
+Interface timing
+~~~~~~~~~~~~~~~~
+
+Setup and hold of ce, we, addr and din at the pins, and the removal and recovery of rst_n, are
+those that the flow bench constrains (STA, slow and fast Liberty with a 5 % derate). They are given
+in the Views section together with the flow's slack.
+
+Energy and power
+~~~~~~~~~~~~~~~~
+
+Power bench at tt, 1.2 V, 27 C, extracted array, eight writes and eight reads alternating at
+100 MHz: 0.349 mW (the specification's limit is 0.3 mW, missed; Design failures page). The mean
+energy of a read cycle and of a write cycle, by block supply, from the same run (each cycle from its
+clock edge to the next):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block group
+     - Read (pJ)
+     - Write (pJ)
+   * - row drivers
+     - 0.833
+     - 0.864
+   * - timing
+     - 0.694
+     - 0.618
+   * - interface registers
+     - 0.328
+     - 0.893
+   * - precharge
+     - 0.177
+     - 0.755
+   * - delay line
+     - 0.419
+     - 0.000
+   * - sense amplifiers
+     - 0.410
+     - 0.001
+   * - output latches and pin drivers
+     - 0.397
+     - 0.000
+   * - decoder
+     - 0.063
+     - 0.153
+   * - clock buffer
+     - 0.099
+     - 0.100
+   * - write drivers
+     - -0.001
+     - 0.144
+   * - array
+     - -0.003
+     - 0.037
+   * - all
+     - 3.417
+     - 3.565
+
+A negative entry is charge returned to the supply within the cycle.
+
+Standby leakage
+~~~~~~~~~~~~~~~
+
+Clock stopped, bitlines precharged, whole extracted array, per bit (leakage bench; the 27 C points
+and the -20 and 85 C points off the sign-off corners are from ``signoff sim signoff/sourdine.toml
+leakage --corner tt,ff,ss --at temp=-20,27,85`` on commit 32af66f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -20 C (nA)
+     - 27 C (nA)
+     - 85 C (nA)
+   * - tt, 1.2 V
+     - 0.0089
+     - 0.0158
+     - 0.0841
+   * - ss, 1.08 V
+     - 0.0018
+     - 0.0025
+     - 0.0116
+   * - ff, 1.32 V
+     - 0.0387
+     - 0.0951
+     - 0.566
+
+The limit is 1 nA per bit. At tt, 27 C the array leaks 16.6 % of a 6T cell of equal device sizes
+(the reference deck in the leakage bench).
+
+.. image:: temperature.png
+
+Trim
+----
+
+The production code is found as a tester would find it. The code is swept from 0 upward under a
+march pattern, the earliest code that reads every bit right is taken, and one code of guard band is
+added, at most code 7. The procedure runs at ss on the model over the offset and cell-current
+spread, and on transistors with a short read pattern per code, and the production code is the
+larger of the two.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+   * - transistor netlist of each block, SPICE
+     - ``cells/*.sp``, with the macro top ``cells/sourdine_ram.sp``
+   * - interface logic, SystemVerilog
+     - ``rtl/sourdine_ctrl.sv``
+   * - drawn bit-cell array, GDS
+     - ``build/gds/array.gds``, written by ``make layout``
+
+No Liberty view and no LEF are delivered. The periphery is not drawn.
+
+Layout
+------
+
+The bit cell is 4.30 um by 3.04 um (13.07 um2), and the drawn array with its tie rows is 68.80 um
+by 52.54 um (3615 um2). The Array layout page describes the drawing.
+
+.. image:: layout_corner.png
+
+Read waveforms
+--------------
+
+The first read of the macro bench at ss, 1.08 V, -20 C, code 1, from the worst inner-node state
+(word 1, column 1 reading a 1; extracted array, CI run of 9b4ffb7).
+
+.. image:: read_ss.png
+
+Read butterfly
+--------------
+
+The 40 fixed-seed samples of the snm bench at ss, 1.08 V, -20 C with the NWL at its bootstrapped
+level (schematic, CI run of 9b4ffb7).
+
+.. image:: butterfly.png
