@@ -44,8 +44,10 @@ module sourdine_ram (
         end
     end
 
-    // a reset anywhere in a write's cycle counts as cutting it, and the silicon can leave the
-    // word in any state
+    // The silicon can leave a word in any state when reset cuts its write. Without time the model
+    // cannot tell a finished write from a cut one, so a reset anywhere before the edge after a
+    // write spoils that word. The first reset after power-up finds the registers unknown and
+    // spoils every word.
 `ifndef SYNTHESIS
     always @(negedge rst_n) begin
         for (int i = 0; i < 16; i++)
