@@ -577,6 +577,21 @@ A node set in place of .ic lost the array's state.
    because signoff renames its one-level node names for the extraction, which it does not do in
    a source line.
 
+Interface logic
+---------------
+
+Icarus 12 rejected the first testbenches.
+   The Debian Icarus that CI installs refused ``return`` in a task and a whole-array initialiser,
+   and its vvp stopped on an assertion for ``fork ... join_none`` inside an automatic task, all of
+   which Icarus 13 accepted. The testbenches wrap each check in an ``if``, and the reset pulse runs
+   in its own process started by an event.
+
+A reset set by a declaration was never seen.
+   In Icarus, ``logic rst_n = 1'b0`` makes no falling edge, so the interface registers were never
+   reset. With we unknown at the first edge the model made every word X, and the first six cycles
+   of the comparison with the macro read X. The testbenches start rst_n unknown and drive it to 0
+   at 0.2 ns.
+
 Layout
 ------
 
