@@ -70,9 +70,14 @@ Pins
    * - dout[15:0]
      - out
      - read data, valid one access time after the edge of a read and held until the next read
-   * - vdd, vss
+   * - vdd_array, vdd_rows, vdd_decoder, vdd_timing, vdd_delay, vdd_clock, vdd_ctrl,
+       vdd_precharge, vdd_write, vdd_sense, vdd_latch
      - supply
-     - one supply for the array, the periphery and the logic
+     - one supply, brought out for each block group so that its energy can be measured; every pin
+       is at vdd and they are joined in the chip's power grid
+   * - vss
+     - supply
+     - ground
 
 Each input is a kit standard-cell input. Each dout drives a kit buffer input and 10 fF of wire in
 every bench.
@@ -203,6 +208,10 @@ Setup and hold of ce, we, addr and din at the pins, and the removal and recovery
 those that the flow bench constrains (STA, slow and fast Liberty with a 5 % derate). They are given
 in the Views section together with the flow's slack.
 
+The reset bench cuts a write with an rst_n pulse of 3 ns and two reads with pulses of 1 ns at tt,
+ss and ff (extracted array). No other word changes, and dout reads 0 after each. The minimum rst_n
+pulse is therefore 1 ns. Shorter pulses were not simulated.
+
 Energy and power
 ~~~~~~~~~~~~~~~~
 
@@ -285,6 +294,15 @@ leakage --corner tt,ff,ss --at temp=-20,27,85`` on commit 32af66f):
 
 The limit is 1 nA per bit. At tt, 27 C the array leaks 16.6 % of a 6T cell of equal device sizes
 (the reference deck in the leakage bench).
+
+The periphery leaks more than the array. The whole macro with the clock held low after reset, from
+a copy of the macro deck of the CI run of 9b4ffb7 at each corner with the clock source held at 0
+(extracted array, 500 ns at ff and 300 ns at tt and ss, trapezoidal integration with a 4 ns step
+limit, mean supply current over the last 100 ns; at ff the mean over 200 to 300 ns was within
+0.2 %), drew 81 nA at tt, 27 C, 5.6 nA at ss, -20 C and 3.90 uA at ff, 85 C. At ff the row
+drivers take 2.04 uA, the interface registers 0.59 uA, the output latches 0.37 uA, the decoder
+0.27 uA, the array supply 0.17 uA, the timing block 0.17 uA and the delay line 0.11 uA, with
+0.20 uA in the rest.
 
 .. image:: temperature.png
 

@@ -659,8 +659,10 @@ findings; the last column says what covers each on the built macro.
        85 C (est.), about 3 nA a bit.
      - minor
      - Give the macro's standby figure beside the array's in the datasheet.
-     - The leakage bench measures the array alone; the periphery's standby current is not
-       measured.
+     - Measured outside CI on copies of the macro deck with the clock held low: 3.90 uA for the
+       whole macro at ff, 85 C, of which the row drivers take 2.04 uA (about 8 nA a bit in
+       the rows alone); the datasheet gives it beside the array's figure. The leakage row of the
+       specification is the array's and is met.
    * - f9
      - One code of guard band is worth about 17 mV at ss, less than one sigma of the offset.
      - minor
