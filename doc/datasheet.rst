@@ -204,9 +204,41 @@ over every column of every read, signed by the stored bit.
 Interface timing
 ~~~~~~~~~~~~~~~~
 
-Setup and hold of ce, we, addr and din at the pins, and the removal and recovery of rst_n, are
-those that the flow bench constrains (STA, slow and fast Liberty with a 5 % derate). They are given
-in the Views section together with the flow's slack.
+The pin budgets below are those that the flow bench constrains and times: the interface registers
+of ``rtl/sourdine_ctrl.sv`` through the kit's stock OpenROAD flow, routed, and timed by OpenSTA
+with the SPEF of the routed block and one Liberty corner at a time, slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C), with a 5 % derate on cells and nets (STA). Every budget counts from the clk pin
+with the clock tree inside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Budget (ns)
+     - Needed, slow / fast (ns)
+   * - setup of ce, we, addr and din before the rising edge
+     - 1.0
+     - 0.590 / 0.245
+   * - hold of ce, we, addr and din after the rising edge
+     - 0.5
+     - 0.302 / 0.128
+   * - rst_n recovery before the rising edge
+     - 1.0
+     - 0.709 / 0.297
+   * - rst_n removal after the rising edge
+     - 0.5
+     - -0.167 / -0.053
+   * - rd, wr, a and d settled after the rising edge
+     - 0.8
+     - 0.709 / 0.299
+
+With these budgets the worst slack is 0.091 ns at the slow corner (setup, to output d[3]) and
+0.211 ns at the fast corner (hold), and the routed block has no routing violation (flow bench,
+``signoff sim signoff/sourdine.toml flow`` on commit 4f26d57). The routed block is the same RTL as
+the macro's registers but not the same netlist: the flow's platform does not allow the kit's clock
+gate, so d is loaded through enable multiplexers, and the flow builds a two-level clock tree where
+the macro has one clock buffer. The transistor benches change every input at the falling edge, 5 ns
+from the rising one, so they do not test the budgets.
 
 The reset bench cuts a write with an rst_n pulse of 3 ns and two reads with pulses of 1 ns at tt,
 ss and ff (extracted array). No other word changes, and dout reads 0 after each. The minimum rst_n

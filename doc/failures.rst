@@ -592,6 +592,18 @@ A reset set by a declaration was never seen.
    of the comparison with the macro read X. The testbenches start rst_n unknown and drive it to 0
    at 0.2 ns.
 
+The stock power grid did not fit a 50 um core.
+   The flow stopped with PDN-0185, because the TopMetal1 straps of the platform's grid need about
+   54 um of core width. The core is 60 um square.
+
+The register outputs missed a 0.65 ns budget.
+   The plan allowed 0.25 ns of clock and 0.40 ns of register from the clk pin to rd, wr, a and d.
+   The Liberty fanout limit of 8 forces a two-level clock tree for 22 registers, 0.31 to 0.36 ns
+   at the slow corner. With the stock port buffers the outputs settled at 0.844 ns, and without
+   them, with sg13g2_buf_4 and buf_8 in the tree, at 0.709 ns. The budget is 0.8 ns, which the
+   routed block meets with 0.091 ns to spare. The macro's own netlist has one clock buffer and
+   was not timed by STA.
+
 Layout
 ------
 
