@@ -260,7 +260,11 @@ array (`signoff/array.toml`) and then the macro (`signoff/sourdine.toml`). It ne
   `signoff/pending` the verdict is `SIGNOFF OPEN`.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
 - Yosys with the kit's standard-cell Liberty, for the interface registers.
-- Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`).
+- Icarus Verilog (`iverilog -g2012`), for the logic bench around the behavioural model.
+- OpenROAD with the stock flow scripts under `FLOW_HOME`, for the flow bench of the interface
+  registers.
+- Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`); the datasheet's
+  plots (`make datasheet-plots`) need matplotlib as well (`requirements-doc.txt`).
 - KLayout, Magic and Netgen, which `signoff` runs for DRC, extraction and LVS of the array.
 
 `make crossings` runs the block benches (nwl, snm, write_margin, sa_offset, leakage) and the
@@ -295,8 +299,9 @@ The production trim code is held in `benches/trim_code.inc`, and every macro ben
 | `rtl/` | the interface registers in SystemVerilog, and the behavioural model of the macro |
 | `benches/` | ngspice decks, and the generators of their stimulus and initial state |
 | `layout/` | the array layout script, the own latch-up and wide-line rule check, the wire capacitance table and the layout pictures |
-| `sourdine/` | measurement code for the bench figures |
+| `sourdine/` | measurement code for the bench figures, the logic and flow bench commands, and the datasheet's plots |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the interface registers |
 | `tests/` | pytest tests of the measurement code and the layout rules; `tests/cases/` holds their inputs, `tests/faults/` the planted faults, `tests/logic/` the Icarus testbenches |
 | `signoff/` | the sign-off configurations of the macro and of the drawn array, the locked limits and the pending list |
-| `doc/` | the design review, the design failures, the crossings and the array layout |
+| `doc/` | the datasheet, the design review, the design failures, the crossings and the array layout |
 | `.ci/` | the CI entry point and its per-bench minutes report |
