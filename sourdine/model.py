@@ -19,8 +19,6 @@ from sourdine.waveform import WaveformError, crossings, read_table, value_at
 
 CODES = 8
 CELLS = 256
-# every bit of a march is read once as 0 and once as 1
-MARCH_READS = 2 * CELLS
 # a code reads error-free when one march is expected to return at most this many wrong bits, which
 # puts the combined spread at about 5.9 sigma below the differential
 ERROR_FREE_BITS = 1e-6
@@ -125,17 +123,20 @@ class ReadPath:
 
     # read errors
 
-    def differential_sigma(self, code):
-        return self.cell.sigma_bound() / self.cell.mean * max(self.differential(code), 0.0)
+    def differential_sigma(self, code, bounded=True):
+        sigma = self.cell.sigma_bound() if bounded else self.cell.sigma
+        return sigma / self.cell.mean * max(self.differential(code), 0.0)
 
-    def log10_read_errors(self, code):
-        """log10 of the wrong bits expected in one march: every cell read as 0 and as 1."""
-        low, high = self.offset.mean_bounds()
-        total = math.hypot(self.offset.sigma_bound(), self.differential_sigma(code))
+    def log10_read_errors(self, code, bounded=True):
+        """log10 of the wrong bits expected in one march: every cell read as 0 and as 1. The spreads
+        are taken at their confidence bounds, or at their point estimates where bounded is false."""
+        low, high = self.offset.mean_bounds() if bounded else (self.offset.mean, self.offset.mean)
+        offset = self.offset.sigma_bound() if bounded else self.offset.sigma
+        total = math.hypot(offset, self.differential_sigma(code, bounded))
         return log10_march_errors(self.differential(code), high, low, total)
 
-    def error_free(self, code):
-        return self.log10_read_errors(code) <= math.log10(ERROR_FREE_BITS)
+    def error_free(self, code, bounded=True):
+        return self.log10_read_errors(code, bounded) <= math.log10(ERROR_FREE_BITS)
 
 
 def log10_march_errors(differential, mean_high, mean_low, sigma, cells=CELLS):
@@ -295,23 +296,35 @@ def cell_currents(setting, directory, nwl, count=CELL_SAMPLES, seed=SEED):
     return currents
 
 
-def search_offsets(decide, count, span=OFFSET_RANGE, halvings=OFFSET_HALVINGS):
-    """Trip point of each of count comparators by bisection over [-span, span]; decide(levels)
-    returns for each level whether that comparator still reads 1 (its offset lies above the
-    level). A trip point outside the span is an error."""
+def search_offsets(decide, count, span=OFFSET_RANGE, halvings=OFFSET_HALVINGS, widenings=2):
+    """Trip point of each of count comparators by bisection; decide(levels) returns for each level
+    whether that comparator still reads 1 (its offset lies above the level).
+
+    The search starts over [-span, span]. A comparator whose trip point lies past an end is searched
+    again from that end to four times as far out, so that a badly unbalanced amplifier still gives
+    a figure; one that never trips within widenings of that is an error."""
     low = np.full(count, -span)
     high = np.full(count, span)
-    for _ in range(halvings):
-        middle = (low + high) / 2
-        above = np.asarray(decide(middle), dtype=bool)
-        if above.shape != (count,):
-            raise ModelError(f"{above.size} decisions for {count} comparators")
-        low = np.where(above, middle, low)
-        high = np.where(above, high, middle)
-    edge = (low <= -span) | (high >= span)
-    if edge.any():
-        raise ModelError(f"offsets of samples {np.nonzero(edge)[0].tolist()} lie outside +-{span * 1e3:g} mV")
-    return (low + high) / 2
+    limit = np.full(count, span)
+    steps = halvings
+    for _ in range(widenings + 1):
+        for _ in range(steps):
+            middle = (low + high) / 2
+            above = np.asarray(decide(middle), dtype=bool)
+            if above.shape != (count,):
+                raise ModelError(f"{above.size} decisions for {count} comparators")
+            low = np.where(above, middle, low)
+            high = np.where(above, high, middle)
+        upper = high >= limit
+        lower = low <= -limit
+        if not (upper | lower).any():
+            return (low + high) / 2
+        low = np.where(upper, limit, np.where(lower, -4 * limit, low))
+        high = np.where(upper, 4 * limit, np.where(lower, -limit, high))
+        limit = np.where(upper | lower, 4 * limit, limit)
+        steps = halvings + 2
+    outside = np.nonzero((high >= limit) | (low <= -limit))[0].tolist()
+    raise ModelError(f"offsets of samples {outside} lie outside +-{limit.max() * 1e3:g} mV")
 
 
 def offsets(setting, directory, step, count=OFFSET_SAMPLES, seed=SEED):
@@ -461,6 +474,7 @@ def main(argv=None):
         figures[f"access_code{row['code']}_ns"] = row["access_ns"]
     figures["first_error_free_code"] = first_free
     figures["trim_code_model"] = trim_code([row["error_free"] for row in rows])
+    figures["trim_code_model_point"] = trim_code([model.error_free(code, bounded=False) for code in range(CODES)])
     figures["last_code_within_4ns"] = max(within) if within else -1
     figures["cpu_minutes"] = cpu_minutes()
     report(figures)

@@ -36,7 +36,9 @@ def pattern():
     """Words preset to the checkerboard and its inverse, read back to back, two reads a code: each
     word is read once, from the worst inner-node state, and every bit reads 0 and 1 at every code
     and toggles dout on every read."""
-    words = [CHECKERBOARD if word % 2 == 0 else INVERSE for word in range(WORDS)]
+    # with 0x5555 in the even words the whole macro's operating point at ss failed (gmin and source
+    # stepping both), which 0xaaaa in the even words does not
+    words = [INVERSE if word % 2 == 0 else CHECKERBOARD for word in range(WORDS)]
     cycles = [("read", word, None) for word in range(CODES * READS_A_CODE)]
     codes = [cycle // READS_A_CODE for cycle in range(len(cycles))]
     return words, cycles, codes
@@ -159,6 +161,7 @@ def main(argv=None):
     on_model = model.trim_code([fitted.error_free(code) for code in range(CODES)])
     rows = transistor_trim(setting, setting.directory, STEP / 2 if arguments.halve else STEP)
     figures = summary(committed, on_model, rows)
+    figures["trim_code_model_point"] = model.trim_code([fitted.error_free(code, bounded=False) for code in range(CODES)])
     for code in range(CODES):
         figures[f"model_diff_code{code}_mv"] = fitted.differential(code) * 1e3
         figures[f"model_log10_errors_code{code}"] = fitted.log10_read_errors(code)

@@ -115,6 +115,13 @@ def test_error_free_threshold_at_a_millionth_of_a_march():
     assert not read_path(charge=-2e-15, offset=Spread(0.0, 0.010, 1000)).error_free(1)
 
 
+def test_point_estimates_are_not_the_bounds():
+    path = read_path(offset=Spread(0.004, 0.011, 8), cell=Spread(10e-6, 0.4e-6, 8))
+    point = model.log10_march_errors(0.2, 0.004, 0.004, math.hypot(0.011, 0.04 * 0.2))
+    assert path.log10_read_errors(1, bounded=False) == pytest.approx(point, abs=1e-9)
+    assert path.log10_read_errors(1) > point + 1
+
+
 def test_error_free_needs_the_offset_spread():
     with pytest.raises(ModelError):
         model.log10_march_errors(0.1, 0.0, 0.0, 0.0)
@@ -161,8 +168,25 @@ def test_offset_search_sign():
     assert model.search_offsets(comparators([-0.02]), 1)[0] == pytest.approx(-0.02, abs=0.5e-3)
 
 
-@pytest.mark.parametrize("trip", [0.07, -0.07])
-def test_offset_outside_the_span_fails(trip):
+@pytest.mark.parametrize("trip, within", [(0.07, 0.5e-3), (-0.126, 0.5e-3), (0.6, 1e-3)])
+def test_offset_past_the_first_span_is_searched_further_out(trip, within):
+    found = model.search_offsets(comparators([0.01, trip]), 2)
+    assert found == pytest.approx([0.01, trip], abs=within)
+
+
+def test_further_search_costs_runs_only_when_needed():
+    runs = []
+
+    def counted(levels):
+        runs.append(levels)
+        return np.array([0.01, -0.02]) > np.asarray(levels)
+
+    model.search_offsets(counted, 2)
+    assert len(runs) == model.OFFSET_HALVINGS
+
+
+@pytest.mark.parametrize("trip", [5.0, -5.0])
+def test_comparator_that_never_trips_fails(trip):
     with pytest.raises(ModelError):
         model.search_offsets(comparators([0.01, trip]), 2)
 

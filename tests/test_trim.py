@@ -76,12 +76,14 @@ def test_trim_pins_hold_each_code_at_its_edges():
 
 def test_background_holds_every_row_at_the_worst_inner_state():
     text = trim.background_text()
-    assert "0x5555,0xaaaa" in text
+    assert "0xaaaa,0x5555" in text
     assert len(re.findall(r"_q 0 i = ", text)) == 256
     assert len(re.findall(r"_(a|ab) 0 i = ", text)) == 512
-    # word 0 stores 0x5555: bit 0 holds 1, so its inner node a starts at ground and ab at vdd
-    assert re.search(r"xr0c0_a 0 i = .*-0\)\*0\.1$", text, re.MULTILINE)
-    assert re.search(r"xr0c0_ab 0 i = .*-\{vdd\}\)\*0\.1$", text, re.MULTILINE)
+    # word 1 stores 0x5555: bit 0 holds 1, so its inner node a starts at ground and ab at vdd
+    assert re.search(r"xr1c0_a 0 i = .*-0\)\*0\.1$", text, re.MULTILINE)
+    assert re.search(r"xr1c0_ab 0 i = .*-\{vdd\}\)\*0\.1$", text, re.MULTILINE)
+    # and word 0 stores 0xaaaa, the other way round
+    assert re.search(r"xr0c0_a 0 i = .*-\{vdd\}\)\*0\.1$", text, re.MULTILINE)
 
 
 def test_code_figures_of_right_reads():
