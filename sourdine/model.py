@@ -34,7 +34,10 @@ OFFSET_HALVINGS = 7
 CELL_SAMPLES = 64
 SEED = 1
 
-# step limits of the transient decks, each at trapezoidal integration and a truncation tolerance of 0.5
+# step limits of the transient decks, each at trapezoidal integration and a truncation tolerance of
+# 0.5; halving every one moved the taps by at most 6.3 ps (tt) and 12.3 ps (ss), sense enable of the
+# read-path deck by 5.6 and 12.8 ps, the model's differential at any code by at most 2.6 and 0.8 mV,
+# and no offset sample (the model command at tt, 1.2 V, 27 C and at ss, 1.08 V, -20 C)
 STEPS = {"delay": 50e-12, "read_path": 50e-12, "offset": 50e-12, "macro": 400e-12}
 READ_WINDOW = 0.2e-9
 KICK_LEVEL = -0.1
@@ -127,13 +130,22 @@ class ReadPath:
         sigma = self.cell.sigma_bound() if bounded else self.cell.sigma
         return sigma / self.cell.mean * max(self.differential(code), 0.0)
 
-    def log10_read_errors(self, code, bounded=True):
-        """log10 of the wrong bits expected in one march: every cell read as 0 and as 1. The spreads
-        are taken at their confidence bounds, or at their point estimates where bounded is false."""
+    def spreads(self, code, bounded=True):
+        """Offset mean bounds (low, high) and the combined sigma of offset and differential, at the
+        confidence bounds or, where bounded is false, at the point estimates."""
         low, high = self.offset.mean_bounds() if bounded else (self.offset.mean, self.offset.mean)
         offset = self.offset.sigma_bound() if bounded else self.offset.sigma
-        total = math.hypot(offset, self.differential_sigma(code, bounded))
+        return low, high, math.hypot(offset, self.differential_sigma(code, bounded))
+
+    def log10_read_errors(self, code, bounded=True):
+        """log10 of the wrong bits expected in one march: every cell read as 0 and as 1."""
+        low, high, total = self.spreads(code, bounded)
         return log10_march_errors(self.differential(code), high, low, total)
+
+    def margin(self, code, bounded=True):
+        """Differential beyond the offset of the worse polarity, in combined sigma."""
+        low, high, total = self.spreads(code, bounded)
+        return min(self.differential(code) - high, self.differential(code) + low) / total
 
     def error_free(self, code, bounded=True):
         return self.log10_read_errors(code, bounded) <= math.log10(ERROR_FREE_BITS)
@@ -394,11 +406,15 @@ def fit(setting, directory, halve=False, code=None):
     directory = Path(directory)
     limits = steps(halve)
     code = production_code() if code is None else code
+
+    # block decks
     taps = delay_taps(setting, directory, limits["delay"])
     line, coupling = line_load(setting, directory)
     path = read_path(setting, directory, code, limits["read_path"])
     cells = cell_currents(setting, directory, path["nwl"])
     offset = offsets(setting, directory, limits["offset"])
+
+    # fitted model
     model = ReadPath(taps=taps, code=code, sense=path["sense"], start=path["start"], charge=path["charge"],
                      current=path["current"], line=line, coupling=coupling,
                      wrong_way=path["wrong_way_charge"] / (line + coupling),
@@ -408,7 +424,7 @@ def fit(setting, directory, halve=False, code=None):
 
 
 def per_code(model):
-    return [{"code": code, "differential_mv": model.differential(code) * 1e3,
+    return [{"code": code, "differential_mv": model.differential(code) * 1e3, "margin_sigma": model.margin(code),
              "log10_march_errors": model.log10_read_errors(code), "error_free": model.error_free(code)}
             for code in range(CODES)]
 
@@ -454,6 +470,8 @@ def main(argv=None):
     setting = decks.Setting.from_environment()
     directory = setting.directory
     model, path, samples = fit(setting, directory, arguments.halve)
+
+    # transistor read at the committed code
     read = macro_read(setting, directory, steps(arguments.halve)["macro"])
     access = access_times(read["access"], model)
     rows = per_code(model)
@@ -464,6 +482,7 @@ def main(argv=None):
     within = [code for code in range(CODES) if access[code] <= ACCESS_LIMIT]
     first_free = next((code for code in range(CODES) if model.error_free(code)), CODES)
 
+    # figures, and the record for the datasheet
     figures = describe(model, path)
     figures |= {"bl_diff_model_mv": model_diff * 1e3, "bl_diff_transistor_mv": read["bl_diff"] * 1e3,
                 "bl_diff_error_pct": error, "transistor_read_errors": read["read_errors"],
@@ -471,6 +490,7 @@ def main(argv=None):
     for row in rows:
         figures[f"diff_code{row['code']}_mv"] = row["differential_mv"]
         figures[f"log10_errors_code{row['code']}"] = row["log10_march_errors"]
+        figures[f"margin_code{row['code']}_sigma"] = row["margin_sigma"]
         figures[f"access_code{row['code']}_ns"] = row["access_ns"]
     figures["first_error_free_code"] = first_free
     figures["trim_code_model"] = trim_code([row["error_free"] for row in rows])

@@ -96,6 +96,14 @@ def test_each_polarity_takes_the_mean_bound_that_hurts_it():
                                                                              abs=1e-6)
 
 
+def test_margin_in_sigma_of_the_worse_polarity():
+    path = read_path(offset=Spread(0.010, 0.020, 10**6), cell=Spread(10e-6, 1e-12, 10**6))
+    # 200 mV against a mean of +10 mV: the stored 0 is the worse side, (200 - 10) / 20 sigma
+    assert path.margin(1) == pytest.approx(9.5, abs=0.01)
+    assert read_path(offset=Spread(-0.010, 0.020, 10**6), cell=Spread(10e-6, 1e-12, 10**6)).margin(1) == \
+        pytest.approx(9.5, abs=0.01)
+
+
 def test_larger_differential_fewer_errors():
     rates = [model.log10_march_errors(differential, 0.004, 0.004, 0.012) for differential in (0.05, 0.08, 0.11)]
     assert rates[0] > rates[1] > rates[2]
