@@ -14,10 +14,10 @@ WORDS = 16
 BITS = 16
 CHECKERBOARD = 0x5555
 INVERSE = 0xAAAA
-# sense enable comes about 3.35 ns after the clock edge at ss, 1.08 V, -20 C (code 1), and
-# about 1.1 ns after it at ff: one reset lands just after it at ss, one during the read at ss
-# and tt and just after sense enable at ff
-LATE_ABORT_NS = 3.5
+# sense enable comes about 3.64 ns after the clock edge at ss, 1.08 V, -20 C (code 3: 3.35 ns at
+# code 1 and about 0.145 ns a code), and about 1.2 ns after it at ff: one reset lands just after it
+# at ss, one during the read at ss and tt and just after sense enable at ff
+LATE_ABORT_NS = 3.8
 EARLY_ABORT_NS = 1.5
 
 

@@ -1,2 +1,2 @@
 * committed production trim code of the sense-enable delay line
-.param trim_code = 1
+.param trim_code = 3
