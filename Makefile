@@ -92,6 +92,7 @@ datasheet-plots:
 		--out doc/temperature.png
 	$(PYTHON) -m sourdine.plots read --run $(RUN)/spec/macro/ss_temp_-20 --vdd 1.08 --out doc/read_ss.png
 	$(PYTHON) -m sourdine.plots butterfly --snm $(RUN)/spec/snm --out doc/butterfly.png
+	$(PYTHON) -m sourdine.plots codes --trim $(RUN)/spec/trim/ss --out doc/trim_codes.png
 
 clean:
 	rm -rf build

@@ -343,9 +343,138 @@ Trim
 
 The production code is found as a tester would find it. The code is swept from 0 upward under a
 march pattern, the earliest code that reads every bit right is taken, and one code of guard band is
-added, at most code 7. The procedure runs at ss on the model over the offset and cell-current
-spread, and on transistors with a short read pattern per code, and the production code is the
-larger of the two.
+added, at most code 7. The procedure runs at ss, 1.08 V, -20 C on the model over the offset and
+cell-current spread, and on transistors with two reads a code (words holding 0x5555 and 0xaaaa,
+back to back at 100 MHz, with the trim pins stepped between reads, extracted array). The production
+code is the larger of the two, and is held in ``benches/trim_code.inc``.
+
+The model (``sourdine/model.py``) gives the differential at sense enable of each code as the cell
+read current over the bitline capacitance (line and coupling, from the extraction), times the time
+from the start of development to the code's tap, less the differential lost to the wrong-way start
+of the bitlines and the fall of NWL. A bit reads wrong when the amplifier's offset, with its mean and
+sigma, exceeds that differential, with the cell-current spread scaling the differential. A code is
+error-free when one march, every one of the 256 bits read as 0 and as 1, is expected to return at
+most 1e-6 wrong bits, which is about 5.9 sigma. The offset mean and sigma and the cell-current
+spread are taken at their one-sided 90 % confidence bounds over the samples drawn: 32 amplifiers
+with their latches and 64 cells, each in one deck with seed 1. Every parameter comes from block
+simulations at the corner (delay line, a read path of timing, decoder, row and column, the line load,
+the cells and the amplifiers). Against a transistor read of the whole macro at the production
+code, the model's differential is 1.73 % low at tt (249.7 against 254.1 mV) and 3.66 % low at ss
+(``signoff sim signoff/sourdine.toml model``, commit a6dd5e6).
+
+Trim bench at ss, 1.08 V, -20 C (``signoff sim signoff/sourdine.toml trim --corner ss`` on commit
+f951220, before the production code was set; model and transistors in the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Differential, transistors (mV)
+     - Differential, model (mV)
+     - Wrong bits a march, model (log10)
+     - Access, transistors (ns)
+   * - 0
+     - 102.4
+     - 99.2
+     - -3.8
+     - 3.384
+   * - 1
+     - 116.5
+     - 113.0
+     - -5.2
+     - 3.514
+   * - 2
+     - 129.3
+     - 126.5
+     - -6.7
+     - 3.654
+   * - 3 (production)
+     - 143.6
+     - 140.4
+     - -8.2
+     - 3.799
+   * - 4
+     - 156.2
+     - 153.7
+     - -9.7
+     - 3.957
+   * - 5
+     - 170.9
+     - 166.7
+     - -11.1
+     - 4.099
+   * - 6
+     - 182.3
+     - 180.6
+     - -12.6
+     - 4.234
+   * - 7
+     - 196.3
+     - 194.2
+     - -14.0
+     - 4.384
+
+Every transistor read was right at every code, so the transistors give code 1. The model's earliest
+error-free code is 2, so it gives code 3, and the production code is 3. With the point estimates in
+place of the bounds the model would also give code 1. The 32 offset samples drawn with seed 1 spread
+wider (15.4 mV at tt) than other sets of the same deck (9.4 to 11.8 mV with seeds 2 to 4) and than
+the offset bench (10.84 mV), so the production code carries more guard band than the amplifier's
+offset needs; the Design failures page has the runs. One code of guard band is worth about 14 mV
+at ss, about one offset sigma.
+
+.. image:: trim_codes.png
+
+Model margins and code range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model at each corner (``signoff sim signoff/sourdine.toml model --corner tt`` and
+``--corner ss,ff,sf,fs`` on commit a6dd5e6, production code 3): the margin of the production code
+in combined sigma of the offset and the cell current (both at their bounds), the log10 of the wrong
+bits expected in a march, and the codes that read within 4.0 ns. The access of each code is the
+transistor read at the production code plus the tap differences of the delay line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin at code 3 (sigma)
+     - Wrong bits a march at code 3 (log10)
+     - Model trim code
+     - Access at code 3 (ns)
+     - Codes within 4.0 ns
+   * - tt, 1.2 V, 27 C
+     - 11.5
+     - -27.7
+     - 1
+     - 2.263
+     - 0 to 7
+   * - ss, 1.08 V, -20 C
+     - 6.6
+     - -8.0
+     - 3
+     - 3.815
+     - 0 to 4
+   * - ff, 1.32 V, 85 C
+     - 15.0
+     - -48.2
+     - 1
+     - 1.540
+     - 0 to 7
+   * - sf, 1.08 V, -20 C
+     - 7.7
+     - -11.5
+     - 2
+     - 2.837
+     - 0 to 7
+   * - fs, 1.08 V, -20 C
+     - 9.1
+     - -16.6
+     - 1
+     - 3.043
+     - 0 to 7
+
+At ss, 85 C every code is faster than at -20 C (the macro bench's access at 85 C is 0.10 ns
+shorter in the CI run of 9b4ffb7 at code 1), and was not run on the model.
 
 Views
 -----

@@ -29,8 +29,8 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
      - 2 (serious)
      - One code step adds at least 100 mV of swing at ss, or code 0 is placed late enough that
        code 1 gives 100 mV (see row 13).
-     - ``bl_diff_at_sae`` at every corner and both temperatures; the trim bench (not built yet)
-       prints the differential at every code.
+     - ``bl_diff_at_sae`` at every corner and both temperatures; the trim bench prints the
+       differential at every code (102.4 mV at code 0 to 196.3 mV at code 7 at ss).
    * - 3
      - With 0.13 um access devices and NWL at -0.35 V a cell reads about 2.1 uA at ss, -20 C, so
        access closes at about 3.9 ns.
@@ -66,7 +66,7 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
      - With clock-phase timing the top codes sensed on precharging bitlines at ss.
      - minor
      - Self-timed access, so high codes are slower but correct.
-     - Trim bench (not built yet), errors at every code.
+     - Trim bench: back-to-back reads at every code at ss, no error at any code.
    * - 8
      - An unequal latch load on the amplifier outputs is a systematic offset that sigma does not
        show.
@@ -82,7 +82,7 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
      - Trim on the model and on one nominal die pick different codes.
      - minor
      - Both are printed, and the production code is the larger (see row 15).
-     - Trim bench (not built yet).
+     - Trim bench: code 1 on transistors and code 3 on the model at ss; the production code is 3.
    * - 11
      - The locked rows imply about 150 CPU minutes, so a macro transient over 12 CPU minutes
        breaks the 30-minute CI target on 8 cores.
@@ -105,8 +105,9 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
      - Code 0 placed near 0.6 ns of development at ss and steps of about 0.4 ns, so code 1 gives
        106 mV and reads in 3.7 ns at ss. Whether the model's trim picks code 2, which would read
        in about 4.1 ns, is open until the model exists.
-     - Delay-line runs at ss; ``bl_diff_at_sae`` and ``access_time``; the trim bench (not built
-       yet).
+     - Delay-line runs at ss; ``bl_diff_at_sae`` and ``access_time``; the trim bench. The model
+       picks code 3 (3.80 ns at ss, -20 C), because its offset sigma is taken at its 90 % upper
+       bound over 32 samples.
    * - 14
      - At codes 6 and 7 the delay line was still high when the next read began, so sense enable
        fired at once.
@@ -115,7 +116,7 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
        delays of the start falling.
      - One macro run at ss, -20 C and code 7 outside sign-off (back-to-back reads at 100 MHz,
        no error, 6.2 ns access). Consecutive reads at every code from the trimmed one to 7 are
-       to be a row of the trim bench (not built yet).
+       the trim bench's row ``trim_upper_codes``.
    * - 15
      - The output latch was transparent on sense enable alone, so it closed on the same edge that
        reopens the isolation devices.
@@ -128,7 +129,7 @@ plan, the fix taken, and the bench or run that covers it. Severity 1 to 3 marks 
      - moderate
      - The trim command is to print the difference between the committed code and the larger of
        the two trim results, held to zero by a row of its own.
-     - Trim bench (not built yet).
+     - ``trim_committed_code`` on the trim bench.
 
 Review of the first cut
 -----------------------
@@ -216,7 +217,7 @@ from one reviewer who worked the revised access sequence through before it was b
        carries 50 mV.
      - moderate
      - Code 0 carries at least 50 mV from the worst inner-node state, or a step of 0.85 ns.
-     - ``bl_diff_at_sae`` at the production code; the trim bench (not built yet).
+     - ``bl_diff_at_sae`` at the production code; the trim bench's differential at every code.
    * - r5
      - With NWL at ground sooner, a late global boost still sets the kick.
      - minor
@@ -394,13 +395,13 @@ array, 10 ps step, read of word 1 after the first clock edge, times from the clk
        search, not on the trimmed code, which carries at least 100 mV.
      - margin (older)
      - None.
-     - The trim search at ss, not built yet.
+     - The trim search at ss: every code from 0 reads right on transistors.
    * - e5
      - sae falls 4.6 ns after the edge at ss and 1.9 ns at ff, so it is low well before the next
        edge at 100 MHz. Code 7 at ss was not simulated.
      - fine
      - None.
-     - The trim's back-to-back reads at every code, not built yet.
+     - The trim's back-to-back reads at every code at ss, code 7 included, without error.
    * - e6
      - Back-to-back reads and a read then a write kept their timing within 1 ps. The data did
        not toggle in the reviewer's decks.
@@ -667,7 +668,8 @@ findings; the last column says what covers each on the built macro.
      - One code of guard band is worth about 17 mV at ss, less than one sigma of the offset.
      - minor
      - Say so in the datasheet and the model.
-     - Left to the model and trim, not built yet.
+     - The model prints each code's margin in combined sigma; the trim adds one code of guard
+       band on top of an error-free threshold of 1e-6 wrong bits a march.
 
 Cases that held in the reviewer's stand-ins: the start order (q bottoms at 0.81 to 0.85 V at ss,
 trip 0.52 V, and the WL lead is worth about 40 mV); the worst inner-node state does occur (7 to 8

@@ -577,6 +577,31 @@ A node set in place of .ic lost the array's state.
    because signoff renames its one-level node names for the extraction, which it does not do in
    a source line.
 
+Model and trim
+--------------
+
+The trim transient's operating point failed at ss.
+   With 0x5555 in the even words and every row's inner nodes held, gmin stepping and source
+   stepping both failed. With 0xaaaa in the even words the operating point converges; the cause
+   was not found. The trim pattern holds 0xaaaa in the even words.
+
+One offset sample set decided the trim code.
+   The model draws 32 amplifiers in one deck with seed 1, which gave an offset sigma of 15.4 mV at
+   tt (18.5 mV at the 90 % bound) and made the model's trim code 3 at ss, where point estimates
+   give 1. The same search with seeds 2, 3 and 4 gave 11.8, 9.8 and 9.4 mV, and the offset bench's
+   30 samples gave 10.84 mV (seed 1) and 11.51 mV (``--seed 2``), so seed 1's set is a wide draw
+   and not a fault of the deck: its first amplifier trips at 16.5 mV against 16.7 mV for the
+   offset bench's first sample. The sample count was kept, so the production code is 3, within
+   4.0 ns at ss. More samples would tighten the bound at about 1.5 CPU minutes a command.
+
+The block decks were slow at the offset bench's settings.
+   The offset search took 105 s for 16 amplifiers at a charge tolerance of 1e-16. Trapezoidal
+   integration at a truncation tolerance of 0.5 over a 5 ns run gave the same offsets to the 1 mV
+   step in 42 s, and the delay deck went from 16 s to 6.6 s within 9 ps.
+
+A transient shorter than its step limit did not start.
+   A 0.3 ns transient at a 400 ps limit stopped at its first time point with "timestep too small".
+
 Interface logic
 ---------------
 

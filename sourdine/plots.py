@@ -113,6 +113,53 @@ def butterfly(arguments):
     figure.savefig(arguments.out, dpi=100)
 
 
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path):
+    """The "name = value" lines of a command bench's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def codes(arguments):
+    figures = read_figures(arguments.trim / "command.log")
+    names = [f"{kind}_code{code}" for code in range(8)
+             for kind in ("diff", "model_diff", "model_log10_errors")]
+    missing = [name for name in names if not any(key.startswith(name) for key in figures)]
+    if missing:
+        raise WaveformError(f"{arguments.trim}: no figures {missing}")
+    code = np.arange(8)
+    transistor = [figures[f"diff_code{k}_mv"] for k in code]
+    model = [figures[f"model_diff_code{k}_mv"] for k in code]
+    errors = [figures[f"model_log10_errors_code{k}"] for k in code]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
+    left.plot(code, model, "-", label="model")
+    left.plot(code, transistor, "o", label="transistors")
+    left.axhline(100, color="grey", linestyle="--", linewidth=1)
+    left.set_xlabel("trim code")
+    left.set_ylabel("bitline differential at sense enable (mV)")
+    left.legend(fontsize=8)
+    right.plot(code, errors, "o-")
+    right.axhline(-6, color="grey", linestyle="--", linewidth=1)
+    right.set_xlabel("trim code")
+    right.set_ylabel("log10 of wrong bits a march, model")
+    for axis in (left, right):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(arguments.out, dpi=100)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -131,6 +178,9 @@ def main(argv=None):
     command.add_argument("--snm", type=Path, required=True, help="the spec/snm folder of a signoff run")
     command.add_argument("--runs", default="ss_temp_-20_sample_*")
     command.set_defaults(handler=butterfly)
+    command = commands.add_parser("codes", help="differential and error rate against the trim code")
+    command.add_argument("--trim", type=Path, required=True, help="a trim run folder with command.log")
+    command.set_defaults(handler=codes)
     for command in commands.choices.values():
         command.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args(argv)
