@@ -151,27 +151,31 @@ and the precharge returns at 1.82 ns.
 
 ## Trim codes at ss
 
-Each code's first read from the worst inner-node state, in 15 ns copies of the ss macro decks of
-the CI run of commit 6cc8168 with the trim code changed and the row driver's 2.2 um pull-down
-enable of the next commit (extracted array, the macro bench's integration settings). The access
-time is the clk pin to dout1, and the differential is the smaller of columns 0 and 1 at sense
-enable. The last rows are the MIM-low crossing: ss devices with the MIM capacitors and resistors
-at their low corner (bcs).
+The trim bench runs the tester's procedure at ss, 1.08 V, -20 C: on the model (the earliest code
+whose march is expected to return at most 1e-6 wrong bits, with the offset and cell-current spread
+at their 90 % bounds) and on one transient of the whole macro in which the trim pins step through
+every code, two reads a code, back to back at 100 MHz. Each takes its earliest error-free code
+plus one, and the production code is the larger. In the run on commit f951220 (`signoff sim
+signoff/sourdine.toml trim --corner ss`, extracted array) every transistor read was right at every
+code, so the transistors give code 1, and the model gives code 3, so the production code is 3. The
+Trim section of the datasheet has every code's differential and access, and the model's margin
+and code range at every corner.
 
-| code | access at -20 C (ns) | differential at -20 C (mV) | access at 85 C (ns) | differential at 85 C (mV) |
-|---|---|---|---|---|
-| 0 | 3.39 | 104.2 | | |
-| 1 (production) | 3.53 | 117.6 | 3.42 | 159.2 |
-| 2 | 3.67 | 131.5 | 3.56 | 177.5 |
-| 3 | 3.82 | 144.7 | | |
-| 1, MIM low | 3.54 | 109.1 | | |
-| 2, MIM low | 3.68 | 121.2 | | |
+| code | access (ns) | differential, transistors (mV) | differential, model (mV) |
+|---|---|---|---|
+| 0 | 3.384 | 102.4 | 99.2 |
+| 1 | 3.514 | 116.5 | 113.0 |
+| 2 | 3.654 | 129.3 | 126.5 |
+| 3 (production) | 3.799 | 143.6 | 140.4 |
+| 4 | 3.957 | 156.2 | 153.7 |
+| 5 | 4.099 | 170.9 | 166.7 |
 
-Codes 1 and 2 carry at least 100 mV at ss, at both temperatures and with the MIM low, and codes 0
-to 3 read their first word within 4.0 ns at -20 C (codes 0 and 3 were not run at 85 C). Code 2
-misses the 3.6 ns goal by 0.07 ns at -20 C and meets it at 85 C (the `access_sequence` row of
-`signoff/pending`). Only code 1 runs the whole macro pattern. Halving the 400 ps step limit moves
-the first read at code 1 by at most 4 ps and 0.6 mV at every corner (on the tree of 4dd1eb9).
+The model's code rests on its 32 offset samples, drawn with seed 1, which spread wider (15.4 mV at
+tt) than other draws of the same deck (9.4 to 11.8 mV) and than the offset bench (10.84 mV); with
+point estimates the model would also give code 1. Code 3 reads within 4.0 ns at ss and misses the
+3.6 ns goal of `access_sequence` in `signoff/pending`. Earlier copies of the ss macro deck with the
+MIM capacitors and resistors at their low corner (commit 6cc8168, 15 ns, first read) gave 109.1 mV
+at code 1 and 121.2 mV at code 2 (`doc/crossings.rst`).
 
 ## Energy a cycle at tt
 
