@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Minutes of simulator time a bench, from the run folders that signoff leaves under build/signoff.
 
-A run's time is from its command file (written as the simulator starts) to the last write of its
-log. Every run is one ngspice thread, so with no more runs than cores this is its CPU time.
+A run's time is from its command file (written as the simulator or the bench command starts) to
+the last write of its log. Every run is one thread (one ngspice at a time in a command bench), so
+with no more runs than cores this is its CPU time.
 """
 
 import sys
@@ -14,8 +15,10 @@ def bench_minutes(root):
     """Minutes and run count a bench, keyed by the run folder's parent path under root."""
     minutes = defaultdict(float)
     runs = defaultdict(int)
-    for command in sorted(Path(root).rglob("run.log.cmd")):
-        log = command.with_name("run.log")
+    # a deck's run leaves run.log.cmd and run.log, a command bench's run command.log.cmd and command.log
+    commands = sorted([*Path(root).rglob("run.log.cmd"), *Path(root).rglob("command.log.cmd")])
+    for command in commands:
+        log = command.with_name(command.name.removesuffix(".cmd"))
         if not log.is_file():
             raise ValueError(f"{command.parent}: a run with no log")
         seconds = log.stat().st_mtime - command.stat().st_mtime

@@ -10,13 +10,13 @@ bench_minutes = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench_minutes)
 
 
-def run_folder(root, path, start, end):
+def run_folder(root, path, start, end, log="run.log"):
     folder = root / path
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (folder / "run.log").write_text("done\n")
-    os.utime(folder / "run.log.cmd", (start, start))
-    os.utime(folder / "run.log", (end, end))
+    (folder / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    (folder / log).write_text("done\n")
+    os.utime(folder / f"{log}.cmd", (start, start))
+    os.utime(folder / log, (end, end))
 
 
 def test_minutes_add_up_by_bench(tmp_path):
@@ -27,6 +27,17 @@ def test_minutes_add_up_by_bench(tmp_path):
     assert minutes["sourdine/spec/macro"] == pytest.approx(12.0)
     assert minutes["sourdine/spec/nwl"] == pytest.approx(0.5)
     assert runs == {"sourdine/spec/macro": 2, "sourdine/spec/nwl": 1}
+
+
+def test_command_benches_count_beside_decks(tmp_path):
+    run_folder(tmp_path, "sourdine/spec/trim/ss", 1000, 1000 + 1200, log="command.log")
+    run_folder(tmp_path, "sourdine/spec/macro/ss", 1000, 1000 + 600)
+    minutes, runs = bench_minutes.bench_minutes(tmp_path)
+    assert minutes["sourdine/spec/trim"] == pytest.approx(20.0)
+    assert minutes["sourdine/spec/macro"] == pytest.approx(10.0)
+    (tmp_path / "sourdine/spec/trim/ss/command.log").unlink()
+    with pytest.raises(ValueError):
+        bench_minutes.bench_minutes(tmp_path)
 
 
 def test_a_run_without_log_fails(tmp_path):
