@@ -16,8 +16,10 @@ Every figure below is labelled with its source:
   at the same corner;
 * *STA*: static timing of the interface logic on the kit's Liberty after the stock OpenROAD flow.
 
-Unless a figure names another run, it comes from the clean-clone CI run of commit 9b4ffb7
-(``signoff run signoff/sourdine.toml``) at production trim code 1.
+Unless a figure names another run, it comes from the clean-clone CI run of commit 2bf9f61
+(``signoff run signoff/sourdine.toml``) at production trim code 3. The snm, write_margin,
+sa_offset, nwl and leakage benches do not depend on the trim code; their figures were the same in
+the CI run of 9b4ffb7 at code 1.
 
 Function
 --------
@@ -137,19 +139,19 @@ Read access and margins
      - Limit
      - Source
    * - Access time, clk to dout, -20 / 85 C (ns)
-     - 2.076 / 2.098
-     - 3.525 / 3.423
-     - 1.355 / 1.418
-     - 2.619 / 2.558
-     - 2.812 / 2.729
+     - 2.246 / 2.275
+     - 3.815 / 3.711
+     - 1.469 / 1.540
+     - 2.837 / 2.772
+     - 3.043 / 2.966
      - at most 4.0
      - extracted, macro bench
    * - Bitline differential at sense enable, -20 / 85 C (mV)
-     - 197.5 / 213.5
-     - 116.1 / 158.0
-     - 260.0 / 253.2
-     - 134.6 / 166.9
-     - 168.0 / 194.3
+     - 241.6 / 264.8
+     - 143.4 / 194.9
+     - 321.5 / 314.0
+     - 167.2 / 207.6
+     - 205.2 / 238.1
      - at least 100
      - extracted, macro bench
    * - Read errors, checkerboard and inverse at 100 MHz, -20 / 85 C
@@ -194,8 +196,9 @@ Read access and margins
      - schematic, sa_offset bench
 
 The minimum cycle is 10 ns (100 MHz), the rate at which every bench runs. Shorter cycles were not
-simulated. At ss, 1.08 V, -20 C the precharge returns 4.63 ns after the clock edge and the
-amplifiers are restored at 5.17 ns (the access timeline in the README).
+simulated. At ss, 1.08 V, -20 C and code 1 the precharge returns 4.63 ns after the clock edge and
+the amplifiers are restored at 5.17 ns (the access timeline in the README); code 3 moves both
+about 0.29 ns later, and the trim bench reads back to back at 100 MHz at every code up to 7.
 
 The macro bench also runs at tt, 27 C, where it read without error. The access time is taken to
 the last dout bit to settle, over every read of the pattern, and the differential is the smallest
@@ -248,7 +251,7 @@ Energy and power
 ~~~~~~~~~~~~~~~~
 
 Power bench at tt, 1.2 V, 27 C, extracted array, eight writes and eight reads alternating at
-100 MHz: 0.349 mW (the specification's limit is 0.3 mW, missed; Design failures page). The mean
+100 MHz: 0.351 mW (the specification's limit is 0.3 mW, missed; Design failures page). The mean
 energy of a read cycle and of a write cycle, by block supply, from the same run (each cycle from its
 clock edge to the next):
 
@@ -259,22 +262,22 @@ clock edge to the next):
      - Read (pJ)
      - Write (pJ)
    * - row drivers
-     - 0.833
+     - 0.834
      - 0.864
    * - timing
-     - 0.694
+     - 0.695
      - 0.618
    * - interface registers
      - 0.328
      - 0.893
    * - precharge
-     - 0.177
+     - 0.203
      - 0.755
    * - delay line
-     - 0.419
+     - 0.435
      - 0.000
    * - sense amplifiers
-     - 0.410
+     - 0.407
      - 0.001
    * - output latches and pin drivers
      - 0.397
@@ -292,8 +295,8 @@ clock edge to the next):
      - -0.003
      - 0.037
    * - all
-     - 3.417
-     - 3.565
+     - 3.458
+     - 3.564
 
 A negative entry is charge returned to the supply within the cycle.
 
@@ -328,7 +331,7 @@ The limit is 1 nA per bit. At tt, 27 C the array leaks 16.6 % of a 6T cell of eq
 (the reference deck in the leakage bench).
 
 The periphery leaks more than the array. The whole macro with the clock held low after reset, from
-a copy of the macro deck of the CI run of 9b4ffb7 at each corner with the clock source held at 0
+a copy of the macro deck of the CI run of 9b4ffb7 (code 1, the clock stopped) at each corner with the clock source held at 0
 (extracted array, 500 ns at ff and 300 ns at tt and ss, trapezoidal integration with a 4 ns step
 limit, mean supply current over the last 100 ns; at ff the mean over 200 to 300 ns was within
 0.2 %), drew 81 nA at tt, 27 C, 5.6 nA at ss, -20 C and 3.90 uA at ff, 85 C. At ff the row
@@ -362,8 +365,8 @@ the cells and the amplifiers). Against a transistor read of the whole macro at t
 code, the model's differential is 1.73 % low at tt (249.7 against 254.1 mV) and 3.66 % low at ss
 (``signoff sim signoff/sourdine.toml model``, commit a6dd5e6).
 
-Trim bench at ss, 1.08 V, -20 C (``signoff sim signoff/sourdine.toml trim --corner ss`` on commit
-f951220, before the production code was set; model and transistors in the same run):
+Trim bench at ss, 1.08 V, -20 C (CI run of 2bf9f61; model and transistors in the same run, the model's
+read path at the production code):
 
 .. list-table::
    :header-rows: 1
@@ -375,43 +378,43 @@ f951220, before the production code was set; model and transistors in the same r
      - Access, transistors (ns)
    * - 0
      - 102.4
-     - 99.2
-     - -3.8
+     - 98.2
+     - -3.7
      - 3.384
    * - 1
      - 116.5
-     - 113.0
-     - -5.2
+     - 111.9
+     - -5.1
      - 3.514
    * - 2
      - 129.3
-     - 126.5
-     - -6.7
+     - 125.3
+     - -6.5
      - 3.654
    * - 3 (production)
      - 143.6
-     - 140.4
-     - -8.2
+     - 139.1
+     - -8.0
      - 3.799
    * - 4
      - 156.2
-     - 153.7
-     - -9.7
+     - 152.3
+     - -9.5
      - 3.957
    * - 5
      - 170.9
-     - 166.7
-     - -11.1
+     - 165.2
+     - -10.9
      - 4.099
    * - 6
      - 182.3
-     - 180.6
-     - -12.6
+     - 179.0
+     - -12.4
      - 4.234
    * - 7
      - 196.3
-     - 194.2
-     - -14.0
+     - 192.6
+     - -13.9
      - 4.384
 
 Every transistor read was right at every code, so the transistors give code 1. The model's earliest
@@ -474,7 +477,7 @@ transistor read at the production code plus the tap differences of the delay lin
      - 0 to 7
 
 At ss, 85 C every code is faster than at -20 C (the macro bench's access at 85 C is 0.10 ns
-shorter in the CI run of 9b4ffb7 at code 1), and was not run on the model.
+shorter in the CI run of 2bf9f61), and was not run on the model.
 
 Views
 -----
@@ -504,8 +507,8 @@ by 52.54 um (3615 um2). The Array layout page describes the drawing.
 Read waveforms
 --------------
 
-The first read of the macro bench at ss, 1.08 V, -20 C, code 1, from the worst inner-node state
-(word 1, column 1 reading a 1; extracted array, CI run of 9b4ffb7).
+The first read of the macro bench at ss, 1.08 V, -20 C, code 3, from the worst inner-node state
+(word 1, column 1 reading a 1; extracted array, CI run of 2bf9f61).
 
 .. image:: read_ss.png
 
@@ -513,6 +516,6 @@ Read butterfly
 --------------
 
 The 40 fixed-seed samples of the snm bench at ss, 1.08 V, -20 C with the NWL at its bootstrapped
-level (schematic, CI run of 9b4ffb7).
+level (schematic, CI run of 2bf9f61).
 
 .. image:: butterfly.png

@@ -495,6 +495,17 @@ CI took 356.6 CPU minutes against 300.
    (macro 183.2, all 279.7). It is still over the 200 CPU minutes that a 2-core machine allows;
    the macro transients alone take over 180.
 
+   With the model, trim, logic and flow benches and the production code at 3, the clean-clone CI
+   run of 2bf9f61 took 338.9 CPU minutes and 53.0 minutes on 8 cores (macro 194.2, trim 20.4).
+   An accounting run of a 15 ns copy of the tt, -20 C macro deck put 89 % of the transient in
+   device evaluation, with 153 of 550 time points rejected; gear integration in place of
+   trapezoidal took 108.7 against 84.0 CPU seconds on a 15 ns copy at ss, -20 C with more points
+   and more rejections. The narrow-input fault first reran the whole trim bench (about 22
+   minutes, after every other run: the CI run of 403ac85 had finished its benches at 45 minutes and
+   was stopped there, about 20 minutes short of its end) and is now caught by the model's own
+   trim-code row at ss in 6.5 minutes. Listing the trim bench first in
+   the configuration did not make it start first.
+
 The macro bench's 100 ps step makes sense enable late.
    Copies of the macro deck run for 15 ns at ss, -20 C, code 1 (first read, word 1, extracted
    array) with step limits from 5 to 100 ps put sense enable at 3.25 ns (5 ps), 3.27 ns (10 ps),

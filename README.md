@@ -43,23 +43,24 @@ the NWL side is driven back up, and the precharge returns once every WL is low.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 9b4ffb7 (`.ci/run` with an empty
-HOME, 8 cores, `signoff run -j 8 signoff/sourdine.toml`, verdict SIGNOFF OPEN, and `SIGNOFF PASS
-array: 5 passed` for the drawn array). The array is the extracted drawn array in every macro,
-power, reset and leakage run, and the periphery is schematic; the block benches (nwl, snm,
-write_margin, sa_offset) are schematic with the extracted line loads. The production trim code is
-1. The corners are those of the sign-off configuration: tt is 1.2 V, ss, sf and fs are 1.08 V, ff
-is 1.32 V, each at -20 and 85 C where a row sweeps temperature, and the nwl rows sweep 1.08 and
-1.32 V as well. The macro, power and reset benches run trapezoidal integration at a truncation
-tolerance of 0.5, with step limits of 400 ps (macro), 100 ps (power) and 10 ns (reset, through
-its clock stop); halving each moves its figures by at most 4 ps and 0.6 mV (the convergence
-notes of the Design failures page in `doc/`).
+Every figure below comes from the clean-clone CI run of commit 2bf9f61 (`.ci/run` with an empty
+HOME, 8 cores, `signoff run -j 8 signoff/sourdine.toml`, verdict SIGNOFF OPEN, and `SIGNOFF PASS array: 5 passed` for
+the drawn array). The array is the extracted drawn array in every macro, power, reset, leakage,
+model and trim run, and the periphery is schematic; the block benches (nwl, snm, write_margin,
+sa_offset and the model's block decks) are schematic with the extracted line loads. The
+production trim code is 3. The corners are those of the sign-off configuration: tt is 1.2 V, ss,
+sf and fs are 1.08 V, ff is 1.32 V, each at -20 and 85 C where a row sweeps temperature, and the
+nwl rows sweep 1.08 and 1.32 V as well. The macro, power and reset benches run trapezoidal
+integration at a truncation tolerance of 0.5, with step limits of 400 ps (macro), 100 ps (power)
+and 10 ns (reset, through its clock stop); halving each moves its figures by at most 4 ps and 0.6
+mV (the convergence notes of the Design failures page in `doc/`), and halving the model's step
+limits moves its differential by at most 2.6 mV.
 
 | figure | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
 | read errors, checkerboard and inverse at 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 | macro, extracted array |
-| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.10 | 3.525 | 1.42 | 2.62 | 2.81 | macro, extracted array |
-| bitline differential at sense enable (mV) | at least 100 | 197.5 | 116.1 | 253.2 | 134.6 | 168.0 | macro, extracted array |
+| read access, clock pin to dout (ns) | at most 4.0 (stretch 3.0) | 2.28 | 3.815 | 1.54 | 2.84 | 3.04 | macro, extracted array |
+| bitline differential at sense enable (mV) | at least 100 | 241.6 | 143.4 | 314.0 | 167.2 | 205.2 | macro, extracted array |
 | storage nodes unset at the first edge | 0 | 0 | 0 | 0 | 0 | 0 | macro; power at tt |
 | standby leakage per bit (nA) | at most 1 | 0.016 | 0.002 | 0.566 | 0.007 | 0.005 | leakage, extracted array |
 | leakage against a 6T cell of equal sizes (%) | at most 30 (stretch) | 16.6 | | | | | leakage, extracted array |
@@ -70,47 +71,66 @@ notes of the Design failures page in `doc/`).
 | lowest NWL, least deep (V) | at most -0.2 | -0.254 | -0.265 | -0.242 | -0.251 | -0.256 | nwl |
 | gate-oxide voltage on NWL devices (V) | at most 1.65 | 1.629 | 1.642 | 1.616 | 1.626 | 1.632 | nwl |
 | one cell's read current (uA) | at least 3.5 | 6.69 | 4.11 | 10.18 | 6.48 | 6.97 | nwl |
-| supply power, alternating reads and writes (mW) | at most 0.3 | 0.349 (missed) | | | | | power, extracted array |
+| supply power, alternating reads and writes (mW) | at most 0.3 | 0.351 (missed) | | | | | power, extracted array |
 | read errors of the power bench | 0 | 0 | | | | | power, extracted array |
 | bits changed by a reset during a write | 0 | 0 | 0 | 0 | | | reset, extracted array |
 | dout after a 1 ns reset cuts a read | 0 errors | 0 | 0 | 0 | | | reset, extracted array |
 | read errors after a 1 us clock stop | 0 | 0 | 0 | 0 | | | reset, extracted array |
+| model's differential against transistors at sense enable (%) | at most 10 | 1.73 | | | | | model |
+| trim code, earliest error-free plus one | at most 7 | | 3 | | | | trim, extracted array |
+| committed code minus the trim code | 0 | | 0 | | | | trim |
+| wrong bits at codes 3 to 7, back to back | 0 | | 0 | | | | trim, extracted array |
+| the model's trim code | at most 7 | | 3 | | | | model |
+| logic bench failures | 0 | 0 | | | | | logic (Icarus) |
+| unknown outputs after reset | 0 | 0 | | | | | logic (Icarus) |
+| worst slack, slow corner (ns) | at least 0 | 0.091 | | | | | flow (STA) |
+| worst slack, fast corner (ns) | at least 0 | 0.211 | | | | | flow (STA) |
+| routing violations | 0 | 0 | | | | | flow |
 
 Each cell gives the worst of the runs at that corner (for the access time and the differential
-the worse of -20 and 85 C: ss is worst at -20 C, with 3.423 ns and 158.0 mV at 85 C). The tt
-column of the macro rows is the worse of -20 and 85 C; the run at 27 C read without error. The
-planted circuit fault (the kick capacitor drawn at the hold capacitor's size) fails the oxide row
-in the same run (1.755 V at ss, 1.32 V, -20 C), and the drawn array signs off with DRC clean, LVS
-matched, extracted leakage 0.566 nA per bit at ff and the planted layout faults caught.
+the worse of -20 and 85 C: ss is worst at -20 C, with 3.711 ns and 194.9 mV at 85 C). The
+tt column of the macro rows is the worse of -20 and 85 C; the run at 27 C read without error. The
+logic and flow rows run once, at no simulation corner, and are listed under tt. The planted
+faults are caught in the same run: the kick capacitor drawn at the hold capacitor's size fails the
+oxide row (1.755 V at ss, 1.32 V, -20 C), the narrow amplifier input device fails the model's trim-code row at ss
+(code 8 on the model), and the write strobe decoded without the chip enable fails the logic bench
+(failures above 0). The drawn array signs off with DRC clean, LVS matched, extracted leakage 0.566 nA
+per bit at ff and the planted layout faults caught.
 
-The stretch row of 3.0 ns is missed at ss alone. The power row is missed after five recorded
-attempts (the Design failures page), and stays in `signoff/pending` with the model, trim, logic
-and flow rows that are not built yet. Outside sign-off, the 30-sample read-current spread at ss,
-1.08 V, -20 C gave a mean minus 3 sigma of 3.357 uA against 3.5 uA on commit a1ec18b (the
-Crossings page); the power and reset benches were not run at the crossings.
+The stretch row of 3.0 ns is missed at ss and fs. The power row is missed after five recorded
+attempts (the Design failures page), and stays in `signoff/pending`. Outside sign-off, the
+30-sample read-current spread at ss, 1.08 V, -20 C gave a mean minus 3 sigma of 3.357 uA against
+3.5 uA on commit a1ec18b (the Crossings page); the power and reset benches were not run at the
+crossings.
 
-The CI run took 41.2 minutes on 8 cores and 279.8 CPU minutes. Simulator minutes by bench, from
-the start and end of each run folder (one ngspice thread a run, up to 8 runs at once), beside the
-CI run of 4dd1eb9 before the block benches were made cheaper:
+The CI run took 53.0 minutes on 8 cores and 338.9 CPU minutes. Simulator minutes by bench, from
+the start and end of each run folder (one thread a run, up to 8 runs at once), beside the CI run of
+9b4ffb7 before the model, trim, logic and flow benches:
 
-| bench | runs | 4dd1eb9 (minutes) | 9b4ffb7 (minutes) |
+| bench | runs | 9b4ffb7 (minutes) | 2bf9f61 (minutes) |
 |---|---|---|---|
-| macro | 11 | 204.8 | 183.2 |
-| reset | 3 | 36.3 | 30.3 |
-| power | 1 | 16.3 | 15.4 |
-| sa_offset | 90 | 13.4 | 11.0 |
-| nwl of the planted kick fault | 20 | 18.8 | 8.8 |
-| nwl | 20 | 20.6 | 8.3 |
-| snm | 240 | 17.3 | 7.9 |
-| write_margin | 240 | 18.2 | 7.5 |
-| leakage (array and macro configurations) | 10 | 9.3 | 5.9 |
-| fault application and array faults | 2 | 3.0 | 1.4 |
-| all | 637 | 358.1 | 279.7 |
+| macro | 11 | 183.2 | 194.2 |
+| reset | 3 | 30.3 | 34.7 |
+| trim | 1 | | 20.4 |
+| power | 1 | 15.4 | 17.1 |
+| sa_offset | 90 | 11.0 | 13.0 |
+| nwl of the planted kick fault | 20 | 8.8 | 9.8 |
+| snm | 240 | 7.9 | 9.2 |
+| nwl | 20 | 8.3 | 8.9 |
+| write_margin | 240 | 7.5 | 8.2 |
+| model (tt and ss) | 2 | | 8.0 |
+| model of the planted narrow-input fault | 1 | | 6.5 |
+| leakage (array and macro configurations) | 10 | 5.9 | 6.4 |
+| flow | 1 | | 0.8 |
+| logic and its planted fault | 2 | | 0.0 |
 
-The eleven macro transients, each about 17 minutes of wall time with eight runs sharing the 8
-cores, set the wall time; they are over the plan's 6 CPU minutes a run (`macro_cpu` in
-`signoff/pending`), and the whole run is over the 30-minute and 200-CPU-minute targets
-(`ci_time`).
+The fault folders' own run logs (11.8 minutes for three) are the wall time of each fault's nested
+sign-off run and repeat its benches above, so the by-bench sum (349.3) is above the CPU minutes of
+the whole run. The macro transients are longer than in the run of 9b4ffb7 because code 3 reads
+later (the same pattern and settings), and the eleven of them, each about 17 minutes of wall
+time with eight runs sharing the cores, with the 20-minute trim transient after them, set the wall
+time. They are over the plan's 6 CPU minutes a run (`macro_cpu` in `signoff/pending`), and the
+whole run is over the 30-minute and 200-CPU-minute targets (`ci_time`).
 
 ## Access at ss
 
@@ -155,20 +175,19 @@ The trim bench runs the tester's procedure at ss, 1.08 V, -20 C: on the model (t
 whose march is expected to return at most 1e-6 wrong bits, with the offset and cell-current spread
 at their 90 % bounds) and on one transient of the whole macro in which the trim pins step through
 every code, two reads a code, back to back at 100 MHz. Each takes its earliest error-free code
-plus one, and the production code is the larger. In the run on commit f951220 (`signoff sim
-signoff/sourdine.toml trim --corner ss`, extracted array) every transistor read was right at every
-code, so the transistors give code 1, and the model gives code 3, so the production code is 3. The
+plus one, and the production code is the larger. In the CI run of 2bf9f61 (extracted array) every
+transistor read was right at every code, so the transistors give code 1, and the model gives code 3, so the production code is 3. The
 Trim section of the datasheet has every code's differential and access, and the model's margin
 and code range at every corner.
 
 | code | access (ns) | differential, transistors (mV) | differential, model (mV) |
 |---|---|---|---|
-| 0 | 3.384 | 102.4 | 99.2 |
-| 1 | 3.514 | 116.5 | 113.0 |
-| 2 | 3.654 | 129.3 | 126.5 |
-| 3 (production) | 3.799 | 143.6 | 140.4 |
-| 4 | 3.957 | 156.2 | 153.7 |
-| 5 | 4.099 | 170.9 | 166.7 |
+| 0 | 3.384 | 102.4 | 98.2 |
+| 1 | 3.514 | 116.5 | 111.9 |
+| 2 | 3.654 | 129.3 | 125.3 |
+| 3 (production) | 3.799 | 143.6 | 139.1 |
+| 4 | 3.957 | 156.2 | 152.3 |
+| 5 | 4.099 | 170.9 | 165.2 |
 
 The model's code rests on its 32 offset samples, drawn with seed 1, which spread wider (15.4 mV at
 tt) than other draws of the same deck (9.4 to 11.8 mV) and than the offset bench (10.84 mV); with
