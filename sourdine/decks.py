@@ -89,6 +89,11 @@ def fill(template, replacements):
     return MARKER.sub(lambda match: str(replacements[match[1]]), text)
 
 
+def macro_harness():
+    """The macro benches' harness, with the project's root in place of $ROOT."""
+    return (BENCHES / "macro_harness.inc").read_text().replace("$ROOT", str(ROOT))
+
+
 def assemble(text, header, netlist):
     """The deck: the template's title line, then the header and the cells, then its body."""
     title, _, body = text.partition("\n")

@@ -385,8 +385,7 @@ def production_code():
 def macro_read(setting, directory, step):
     """The first read of the macro bench (word 1 from the worst inner-node state, extracted array,
     committed code) on transistors: errors, access (s) and smallest differential (V)."""
-    harness = (decks.BENCHES / "macro_harness.inc").read_text().replace("$ROOT", str(decks.ROOT))
-    text = decks.fill("model_macro.sp", {"ROOT": decks.ROOT, "HARNESS": harness, "STEP": spice_time(step),
+    text = decks.fill("model_macro.sp", {"ROOT": decks.ROOT, "HARNESS": decks.macro_harness(), "STEP": spice_time(step),
                                          "END": spice_time(MACRO_END)})
     decks.run(decks.assemble(text, setting.header, setting.netlist), directory, "macro")
     pattern = load_pattern(decks.BENCHES / "macro_pattern.csv")

@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from sourdine import decks  # noqa: E402
 from sourdine.macro_figures import clock_edges, load_pattern  # noqa: E402
 from sourdine.snm import read_curve  # noqa: E402
 from sourdine.waveform import WaveformError, read_table  # noqa: E402
@@ -113,32 +114,13 @@ def butterfly(arguments):
     figure.savefig(arguments.out, dpi=100)
 
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
-def read_figures(path):
-    """The "name = value" lines of a command bench's log."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such file")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
-
-
 def codes(arguments):
-    figures = read_figures(arguments.trim / "command.log")
-    names = [f"{kind}_code{code}" for code in range(8)
-             for kind in ("diff", "model_diff", "model_log10_errors")]
-    missing = [name for name in names if not any(key.startswith(name) for key in figures)]
-    if missing:
-        raise WaveformError(f"{arguments.trim}: no figures {missing}")
+    log = arguments.trim / "command.log"
+    if not log.is_file():
+        raise WaveformError(f"{log}: no such file")
+    names = [f"{kind}_code{code}{unit}" for code in range(8)
+             for kind, unit in (("diff", "_mv"), ("model_diff", "_mv"), ("model_log10_errors", ""))]
+    figures = decks.figures(log.read_text(), names)
     code = np.arange(8)
     transistor = [figures[f"diff_code{k}_mv"] for k in code]
     model = [figures[f"model_diff_code{k}_mv"] for k in code]
@@ -191,6 +173,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except WaveformError as error:
+    except (WaveformError, decks.DeckError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
