@@ -81,8 +81,10 @@ Pins
      - supply
      - ground
 
-Each input is a kit standard-cell input. Each dout drives a kit buffer input and 10 fF of wire in
-every bench.
+Every macro bench drives each input from a kit sg13g2_buf_2. Each input but rst_n loads it like
+one kit standard-cell input. rst_n is not buffered inside the macro: it drives the resets of the
+interface registers, the timing block, the delay line and the 16 output latches directly. Each
+dout drives a kit buffer input and 10 fF of wire in every bench.
 
 Timing diagram
 --------------
@@ -245,7 +247,7 @@ from the rising one, so they do not test the budgets.
 
 The reset bench cuts a write with an rst_n pulse of 3 ns and two reads with pulses of 1 ns at tt,
 ss and ff (extracted array). No other word changes, and dout reads 0 after each. The minimum rst_n
-pulse is therefore 1 ns. Shorter pulses were not simulated.
+pulse is 1 ns from a kit sg13g2_buf_2. Weaker drivers and shorter pulses were not simulated.
 
 Energy and power
 ~~~~~~~~~~~~~~~~

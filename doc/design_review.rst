@@ -670,6 +670,12 @@ findings; the last column says what covers each on the built macro.
      - Say so in the datasheet and the model.
      - The model prints each code's margin in combined sigma; the trim adds one code of guard
        band on top of an error-free threshold of 1e-6 wrong bits a march.
+   * - f10
+     - The datasheet called each input a standard-cell input; rst_n, unbuffered, drives every
+       reset.
+     - minor
+     - The datasheet names the sg13g2_buf_2 driver and the unbuffered rst_n.
+     - Reset bench, 1 ns pulses from sg13g2_buf_2; no bench measures pin load.
 
 Cases that held in the reviewer's stand-ins: the start order (q bottoms at 0.81 to 0.85 V at ss,
 trip 0.52 V, and the WL lead is worth about 40 mV); the worst inner-node state does occur (7 to 8

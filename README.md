@@ -302,7 +302,7 @@ benches on commit d529d9a (the Crossings page in `doc/`).
 | pin | direction | function |
 |---|---|---|
 | clk | in | one self-timed access on each rising edge |
-| rst_n | in | asynchronous reset of the interface registers and of dout, active low; aborts an access with every wordline low; pulses of 1 ns are tested |
+| rst_n | in | asynchronous reset of the interface registers and of dout, active low; aborts an access with every wordline low; pulses of 1 ns are tested from a kit sg13g2_buf_2 |
 | ce | in | chip enable, sampled on the rising edge |
 | we | in | write enable, sampled on the rising edge (1 write, 0 read) |
 | addr[3:0] | in | word address, sampled on the rising edge |
