@@ -561,6 +561,12 @@ The kit's transistors never limited the time step.
    sense enable, dout and the differential by at most 1 ps and 0.3 mV at tt, ss, ff and sf, -20
    and 85 C, and by 4 ps and 0.6 mV at fs, -20 C; the whole macro pattern at ss, -20 C gave 3.577
    ns and 120.3 mV at 400 ps, 3.577 ns and 120.4 mV at 200 ps and 3.573 ns and 119.7 mV at 100 ps.
+   At the production code 3, the whole macro pattern at 200 ps (``signoff sim
+   signoff/sourdine.toml macro --corner ss,fs`` on a copy of commit c1ceb57 with the limit
+   halved, extracted array) against the clean-clone CI run of c1ceb57 at 400 ps moved access and
+   the differential by 0 ps and 0.1 mV at ss, -20 C, 0 ps and 0 mV at ss, 85 C, 5 ps and 1.5 mV
+   at fs, -20 C (3.048 against 3.043 ns, 206.7 against 205.2 mV) and 0 ps and 0 mV at fs, 85 C;
+   tt, ff and sf were not rerun at code 3.
    The power deck keeps 100 ps: halving it moved the average power of the whole tt pattern from
    0.34899 to 0.34895 mW and each block's energy by at most 0.0002 pJ a cycle. The reset deck
    allows 10 ns through its clock stop, where its reads land within 1 ps of a 1 ns limit.

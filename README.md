@@ -52,9 +52,10 @@ production trim code is 3. The corners are those of the sign-off configuration: 
 sf and fs are 1.08 V, ff is 1.32 V, each at -20 and 85 C where a row sweeps temperature, and the
 nwl rows sweep 1.08 and 1.32 V as well. The macro, power and reset benches run trapezoidal
 integration at a truncation tolerance of 0.5, with step limits of 400 ps (macro), 100 ps (power)
-and 10 ns (reset, through its clock stop); halving each moves its figures by at most 4 ps and 0.6
-mV (the convergence notes of the Design failures page in `doc/`), and halving the model's step
-limits moves its differential by at most 2.6 mV.
+and 10 ns (reset, through its clock stop); halving each moved its figures by at most 4 ps and 0.6
+mV at code 1, and halving the macro's 400 ps moved access and the differential by at most 5 ps
+and 1.5 mV at code 3 at ss and fs (the convergence notes of the Design failures page in `doc/`);
+halving the model's step limits moves its differential by at most 2.6 mV.
 
 | figure | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
